@@ -1,0 +1,1 @@
+"""golref measurement and bench code."""
