@@ -5,15 +5,14 @@ import re
 import sys
 from pathlib import Path
 
-from golref import decode, spice, waveform
+from golref import decode, replay, spice, waveform
 
 VIN = 0.6
 CYCLE = 1e-6
-START = 3e-6
+RELEASE = 5e-6
 RESET_CYCLES = 2
 CELLS = ["golref_dac_core", "golref_input_switch", "golref_ota1", "golref_ota2",
          "golref_comparator", "golref_delay", "golref_phases", "golref_bias", "golref_vcm"]
-LEVELS = ["golref_int1", "golref_int2", "golref_logic", "golref"]
 
 
 def deck_with_point(point, body, cells=CELLS):
@@ -36,17 +35,17 @@ def reference(point, code, folder):
     return found["vref_v"]
 
 
-def frame_deck(point, code, vin=VIN):
-    bits = " ".join(f"trim_in{i}" for i in range(6))
-    trims = "\n".join(
-        f"Vtrim{i} trim_src{i} 0 {{dvdd*{(code >> i) & 1}}}\nRtrim{i} trim_src{i} trim_in{i} 1k"
-        for i in range(6))
-    stop = START + (RESET_CYCLES + 256 + 1) * CYCLE
+def frame_deck(point, code, folder, vin=VIN):
+    """One frame of the whole converter, the controller's outputs replayed from its RTL."""
+    stop_ns = int((RELEASE + (3 + RESET_CYCLES + 256 + 1) * CYCLE) * 1e9)
+    changes = replay.parse(replay.simulate(code, int(RELEASE * 1e9), stop_ns, folder))
+    sources = "\n".join(f"Vctl_{name} {name}_d 0 pwl({replay.pwl(changes, name, 'dvdd')})"
+                         for name in replay.OUTPUTS)
     return f"""* golref one conversion
 .include $ROOT/spice/golref_int1.spice
 .include $ROOT/spice/golref_int2.spice
-.include $ROOT/spice/golref_logic.spice
 .include $ROOT/spice/golref.spice
+.include $ROOT/spice/golref_logic.spice
 .include $PDK_STDCELL
 
 * supplies through their wiring resistance
@@ -67,24 +66,25 @@ Ibias avdd ibias 1u
 Vclk clk_src 0 pulse(0 {{dvdd}} 0 2n 2n 498n 1u)
 Rclk clk_src clk 50
 
-* reset released at 1 us with the trim code loaded
-Vrst rst_src 0 pwl(0 0 1u 0 1.002u {{dvdd}})
-Rrst rst_src rst_n 1k
-Vload load_src 0 {{dvdd}}
-Rload load_src trim_load 1k
-{trims}
+* controller outputs, replayed from rtl/golref_ctrl.sv with trim_load and this code
+{sources}
 
-Xdut avdd dvdd 0 vinp vinn ibias clk rst_n trim_load {bits} bit frame cal_done cal_error
-+ trim0 trim1 trim2 trim3 trim4 trim5 golref
+* controller output buffers
+Xdrv dvdd 0 trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d osc_d clr_d frame_d cal_done_d cal_error_d
++ trim0 trim1 trim2 trim3 trim4 trim5 osc clr clr_b frame cal_done cal_error golref_drivers
+
+Xcore avdd dvdd 0 vinp vinn ibias clk bit tick trim0 trim1 trim2 trim3 trim4 trim5 osc clr clr_b
++ golref_core
 
 * next stage on the outputs
 Xbit_load bit bit_buf dvdd 0 sg13g2_inv_1
 Xframe_load frame frame_buf dvdd 0 sg13g2_inv_1
 
-.options method=gear
+* Damped trapezoidal steps, as in the reference deck.
+.options method=trap xmu=0.4 chgtol=1e-16
 .save v(clk) v(frame) v(bit) i(vavdd) i(vdvdd)
 .control
-tran 2n {stop:.4g}
+tran 50n {stop_ns}n
 wrdata frame.txt v(clk) v(frame) v(bit) i(vavdd) i(vdvdd)
 .endc
 .end
@@ -93,7 +93,7 @@ wrdata frame.txt v(clk) v(frame) v(bit) i(vavdd) i(vdvdd)
 
 def convert(point, folder, code, vin=VIN):
     """One frame with the code loaded: the decoded code and the power in uW."""
-    deck = frame_deck(point, code, vin)
+    deck = frame_deck(point, code, folder, vin)
     stdcell = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     deck = deck.replace("$PDK_STDCELL", str(stdcell))
     spice.run(deck_with_point(point, deck), folder, "frame")
@@ -143,6 +143,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, waveform.WaveformError, decode.DecodeError, OSError) as error:
+    except (spice.SimulationError, replay.ReplayError, waveform.WaveformError, decode.DecodeError,
+            OSError) as error:
         print(f"conversion failed: {error}", file=sys.stderr)
         sys.exit(1)
