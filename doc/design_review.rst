@@ -22,7 +22,8 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - The left-plate avdd switch has its own phase pre_b, closed from phi2 start to clk rise + 20 ns,
        and opens before the emitter switches close.
      - Reference deck: lowest left plate at the end of precharge (``precharge_min_v``) and Vref_eq at
-       1.08, 1.2 and 1.32 V; drift row.
+       1.08, 1.2 and 1.32 V; drift row. At 1.08 V typical the plates end 10.4 mV low, and at slow and
+       85 C 19 mV low: open.
    * - DR2
      - A capacitor ratio of 8 leaves 190 to 350 ppm/C with the kit's npn13G2 card.
      - serious
@@ -82,8 +83,8 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - Every bench searched the trim code again at its own point, so a drift of t after start-up
        (temperature or supply after calibration) was never seen.
      - serious
-     - The drift deck runs the real delay generator at one held trim code over -40 to 85 C, so the
-       drift of t enters the drift figure.
+     - The drift deck runs the real delay generator at one held trim code (32) over -40 to 85 C, so
+       the drift of t enters the drift figure.
      - Drift row. Conversions with a code held from another temperature and supply are still open
        (listed as ``held_code_conversion`` in signoff/pending).
    * - R2

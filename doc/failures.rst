@@ -53,3 +53,79 @@ Operating point fails at slow inside the non-overlap gap
 Loop deck found a wrong operating point
   The common-mode loop's sense node floated and its servo was unclamped. The servo in the deck is now
   clamped.
+
+DAC core and first integrator
+-----------------------------
+
+Time step too small on an A device at clock edges
+  Gear integration and plain trapezoidal integration both stalled on the npn13G2 devices of
+  branch A. Damped trapezoidal integration (xmu=0.4), with a reset before each temperature of the
+  drift deck, runs in the reference and drift decks. In the whole converter the same stall still
+  appears (see doc/attempts/conversion_cpu.rst); it is open.
+
+Vref_eq read 0.15 to 0.2% low
+  The default chgtol of 10 fC let single cycles err by about 0.3 mV of u1 with gear integration.
+  chgtol=1e-16 with trapezoidal integration agrees with a reltol=1e-5 run within 0.01%.
+
+Precharge 13 mV short at slow
+  The 4 um precharge PMOS could not restore the left plates in the few ns between rp rising and
+  pre_b rising. A and B now have 16 um devices, and C and its vss twin 4 um.
+
+Operating point failed in 29 of 30 mismatch samples at slow
+  Floating nodes left the operating point without a solution, and the one sample that ran read the
+  input charge 7% low. rshunt=1e10 in the reference and drift decks cures both, but it may hide a
+  floating node in OTA1's common-mode feedback or in the phase timing; this is open.
+
+Drift of 98 ppm/C at slow
+  Vref_eq falls from 1.1791 V at -40 C to 1.1647 V at 85 C. The input-path step, which is
+  C_IN/C_INT1 and should not move, rises from 0.1001 to 0.1020 over the same range, so the error
+  lies in the input path or in OTA1's settling rather than in the bandgap. Open.
+
+Delay generator, phase generator and controller
+-----------------------------------------------
+
+Trim switches wired wrong
+  The MOS terminals were in the wrong order, so a gate sat on a string node and the RC node stuck
+  at 40 mV. The terminals are now in d g s b order.
+
+done with the wrong polarity
+  done was high while idle. A three-inverter output buffer gives the right polarity.
+
+Simulation ten times slower with 140 unit rppd instances
+  One rppd a trim segment restores the speed.
+
+Non-monotonic carry from 31 to 32
+  t(31) was 210.9 ns against t(32) 199.5 ns, because the substrate capacitance of shorted segments
+  sat on the RC node. The segments now sit at the drive end, with lengths from simulated bit
+  weights. The step from 15 to 16 (9.2 ns) is still uneven.
+
+t 7.5 ns short without a step limit
+  Without a 2 ns step limit, t came out 193.5 ns against 201.0 ns at code 32. Every timing deck
+  now limits the step to 2 ns.
+
+Dead controller in co-simulation
+  ngspice does not expand $ROOT inside an included file, so d_cosim could not open the compiled
+  controller and the run went on without it. The trim command writes the path in and fails on the
+  message.
+
+Co-simulation reported a time reversal
+  The Icarus shim prints "Error: time reversal" when ngspice backs up about 1 ps at a clk edge. The
+  trim command accepts that one message.
+
+Integration
+-----------
+
+Floating emitter nodes of the DAC core
+  Outside phi_dc the emitter nodes of the 264 npn13G2 devices float. With every device its own
+  instance, the whole converter then advanced about 1 us in 22 CPU minutes. Tying the emitter
+  nodes outside phi_dc sped it up about tenfold in scratch runs, but those runs stopped later with a
+  time step too small. Open.
+
+XSPICE slows the whole transient
+  Any XSPICE instance, even one bridge on a separate source, makes ngspice take about four times as
+  many time points. The conversion frame replays the controller's outputs from its RTL instead of
+  co-simulating it; the trim search still co-simulates, because its counts feed back.
+
+Integrators left running in reset
+  The controller held clr low in reset and during calibration, so the integrators drifted until
+  the first frame. clr is now high whenever no frame runs.

@@ -78,18 +78,20 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | OTA1 loaded DC gain | | 78.7 dB | 79.1 dB | 75.6 dB | signoff sim, ota1_loop |
 | Vref_eq at trim code 32 | | 1.1768 V | 1.1791 V | 1.1732 V | signoff sim, reference |
 | Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.1927 V | 1.0769 V | 1.3135 V | signoff sim, reference |
-| t at trim code 0 | at most 200 ns | 42.5 ns | not run | 33.7 ns | make trim, override runs |
-| t at trim code 63 | at least 200 ns | 350.8 ns | not run | 284.5 ns | make trim, override runs |
+| t at trim code 0 | at most 200 ns | 42.5 ns | not run | 33.7 ns | override runs of golref.trim by hand |
+| t at trim code 63 | at least 200 ns | 350.8 ns | not run | 284.5 ns | override runs of golref.trim by hand |
+| t at trim code 32 (reference deck) | | 202 ns | 270 ns | 163 ns | signoff sim, reference |
+| Vref_eq drift, box method, code 32 held | at most 75 ppm/C | 36.1 | 98.4 | not run | signoff sim, drift |
 
-Vref_eq moves by 0.15% between 1.08 and 1.32 V at typical (1.1759 V and 1.1777 V, signoff sim reference --at vdd). The conversion, power, trim search, drift, spread and start-up rows have no figure from a completed run yet; signoff/pending gives each reason.
+Vref_eq moves by 0.15% between 1.08 and 1.32 V at typical (1.1759 V and 1.1777 V, signoff sim reference --at vdd). The conversion, power, trim search, spread and start-up rows have no figure from a completed run yet, and the drift row misses its limit at slow; signoff/pending gives each reason.
 
 ## CPU time
 
 | Bench | CPU at one corner (one core) |
 |---|---|
 | ota1_loop, ota2_loop | 2 to 3 s |
-| reference | about 6 minutes (4.45 us of transient) |
-| drift | over 20 minutes (five temperatures) |
+| reference | 5 to 6 minutes (4.45 us of transient) |
+| drift | 24 to 25 minutes (five temperatures) |
 | trim search, co-simulated | 6 to 8 hours (estimated from 45 to 60 s a simulated us) |
 | conversion frame | at least 3 hours (estimated) |
 
