@@ -33,7 +33,8 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - Two A devices give a 3 sigma spread of about 3.1% at slow.
      - serious
      - A, B and C are 16, 240 and 8 unit instances, each its own instance, with a dummy ring.
-     - Spread row (30 samples at slow); group-by-group mismatch runs (pending).
+     - Spread row (30 samples at slow): 3 sigma 1.10% on the schematic; group-by-group mismatch runs
+       (pending).
    * - DR4
      - The search timed t plus a re-arm time and could land 6 to 8 ns from 200 ns at slow.
      - serious
@@ -53,7 +54,8 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - serious
      - OTA1 keeps a PMOS input; OTA2 and the comparator have long-channel NMOS inputs at avdd/2; INT1
        is reset by shorting vgp to vgn and outp to outn.
-     - Conversion bench headroom figures; ota2_loop, startup and conversion_corners rows.
+     - Conversion bench headroom figures (pending); ota2_loop and startup rows, met on the schematic;
+       conversion_corners row (pending).
    * - DR7
      - A stalled oscillator let calibration end silently at code 0.
      - serious

@@ -81,21 +81,26 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | t at trim code 0 | at most 200 ns | 42.5 ns | not run | 33.7 ns | override runs of golref.trim by hand |
 | t at trim code 63 | at least 200 ns | 350.8 ns | not run | 284.5 ns | override runs of golref.trim by hand |
 | t at trim code 32 (reference deck) | | 202 ns | 270 ns | 163 ns | signoff sim, reference |
-| Vref_eq drift, box method, code 32 held | at most 75 ppm/C | 36.1 | 98.4 | not run | signoff sim, drift |
+| Vref_eq drift, box method, code 32 held | at most 75 ppm/C | 36.1 | 98.4 | 19.2 | signoff run, drift |
+| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | 0.00365 (3 sigma 1.10%) | | signoff run, reference |
+| Start-up, supply ramp to both output common modes within 10 mV | at most 20 us | 8.45 us | 7.45 us | 6.45 us | signoff run, startup |
 
-Vref_eq moves by 0.15% between 1.08 and 1.32 V at typical (1.1759 V and 1.1777 V, signoff sim reference --at vdd). The conversion, power, trim search, spread and start-up rows have no figure from a completed run yet, and the drift row misses its limit at slow; signoff/pending gives each reason.
+Vref_eq moves by 0.15% between 1.08 and 1.32 V at typical (1.1759 V and 1.1777 V, signoff sim reference --at vdd). The conversion, power and trim search rows have no figure from a completed run yet, and the drift row misses its limit at slow; signoff/pending gives each reason. The figures marked signoff run come from one `bash .ci/run` in a clean clone; the spread (mean Vref_eq 1.1781 V, from 1.1684 to 1.1853 V) counts every device's mismatch at once.
 
 ## CPU time
 
-| Bench | CPU at one corner (one core) |
-|---|---|
-| ota1_loop, ota2_loop | 2 to 3 s |
-| reference | 5 to 6 minutes (4.45 us of transient) |
-| drift | 24 to 25 minutes (five temperatures) |
-| trim search, co-simulated | 6 to 8 hours (estimated from 45 to 60 s a simulated us) |
-| conversion frame | at least 3 hours (estimated) |
+CPU time of one run at the slow corner on one core, from the CI run below unless marked:
 
-doc/attempts/conversion_cpu.rst records how these were measured. The wall time of one whole CI run on 8 cores is given in doc/attempts/conversion_cpu.rst once it has been measured.
+| Bench | CPU at slow |
+|---|---|
+| ota1_loop, ota2_loop | 2 to 3 s (signoff sim) |
+| reference, one mismatch sample | 4 to 7 minutes |
+| drift (five temperatures) | 31 to 41 minutes |
+| startup (25 us of the whole converter) | 40 to 49 minutes |
+| trim search, co-simulated | 6 to 8 hours (estimated from 45 to 60 s a simulated us, typical) |
+| conversion frame | at least 3 hours (estimated, typical) |
+
+One whole `bash .ci/run` on 8 cores took 80 minutes of wall time and 430 minutes of CPU, with the sign-off's spec check at 79 minutes. doc/attempts/conversion_cpu.rst records how the conversion and search costs were measured.
 
 ## Documents
 
