@@ -61,7 +61,7 @@ The project needs the `signoff` command of this machine, ngspice 45 with its XSP
     bash .ci/run          # installs what it uses, runs the unit tests and `signoff run signoff/golref.toml`
     make convert          # one conversion at typical with trim code 32 loaded, prints the code
 
-`make convert` takes about 3 CPU hours with the present DAC core (see below), and it has not completed yet. `make convert-search` adds the co-simulated trim search first, and `make trim` runs the trim bench by hand.
+`make convert` is estimated to take 3 CPU hours or more with the present DAC core (see below), and it has not completed yet. `make convert-search` adds the co-simulated trim search first, and `make trim` runs the trim bench by hand.
 
 Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
