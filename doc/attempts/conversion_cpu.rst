@@ -36,8 +36,8 @@ Attempts
 1. Whole converter with the controller co-simulated through d_cosim, typical, 3 us, gear
    integration with a 2 ns step limit: 155 s, and a time step too small at 2.01 us on an A device
    of the DAC. About 75 s of CPU a simulated us.
-2. The same with trapezoidal integration (xmu=0.4) and a 50 ns step limit, npn arrays folded into
-   one instance each with m (scratch only): 6 us in 575 s, 96 s a us.
+2. The same with trapezoidal integration (xmu=0.4) and a 50 ns step limit: 6 us in 575 s, 96 s a
+   us. With the npn arrays folded into one instance each with m (scratch only) it took 494 s.
 3. Any XSPICE instance quadruples the step count. One adc_bridge on a separate source, connected to
    nothing in the converter, raised a 2 us run from 1064 to 5591 time points and from 38 s to 125 s
    (scratch decks with the npn arrays folded). The same bridge in a 1 k/10 p RC deck raised its time

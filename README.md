@@ -89,14 +89,14 @@ Vref_eq moves by 0.15% between 1.08 and 1.32 V at typical (1.1759 V and 1.1777 V
 
 ## CPU time
 
-CPU time of one run at the slow corner on one core, from the CI run below unless marked:
+CPU time of one run at the slow corner on one core. Figures from the CI run below are the wall times of its single-threaded ngspice runs, each on its own core:
 
 | Bench | CPU at slow |
 |---|---|
 | ota1_loop, ota2_loop | 2 to 3 s (signoff sim) |
-| reference, one mismatch sample | 4 to 7 minutes |
-| drift (five temperatures) | 31 to 41 minutes |
-| startup (25 us of the whole converter) | 40 to 49 minutes |
+| reference, one mismatch sample | 6 to 8.5 minutes |
+| drift (five temperatures) | 36 minutes |
+| startup (25 us of the whole converter) | 43 minutes |
 | trim search, co-simulated | 6 to 8 hours (estimated from 45 to 60 s a simulated us, typical) |
 | conversion frame | at least 3 hours (estimated, typical) |
 
