@@ -42,7 +42,7 @@ Rtrim5 trim5_s trim5 1k
 * Phases and discharge time
 XPH dvdd vss clk bit osc done_a done_b p1 p1b p1a p1ab p2 p2b pre_b rp rp_b dc dc_b
 + xp xpb xn xnb tick golref_phases
-XDLY avdd vss dc dc_b osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay
+XDLY avdd vss tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay
 
 * Input
 * Shorted in cycles 1 and 2, vin_known in cycle 3, changed in phi2 of cycle 2.

@@ -121,7 +121,7 @@ def deck(point, title, sources, measures, stop_us, controller=CONTROLLER):
     lines += [
         "",
         "* blocks",
-        "Xdelay avdd 0 dc dc_b osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay",
+        "Xdelay avdd 0 tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay",
         f"Xphases dvdd 0 clk bit osc done_a done_b {PHASES} tick golref_phases",
         "Xlogic dvdd 0 clk rst_n trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 tick",
         "+ trim0 trim1 trim2 trim3 trim4 trim5 osc clr clr_b frame cal_done cal_error golref_logic",
@@ -292,7 +292,7 @@ def sweep_deck(point, codes, osc_codes=None):
     for bit in range(6):
         lines += [f"Vtrim{bit} trim{bit}_s 0 pwl({' '.join(steps[bit])})", f"Rtrim{bit} trim{bit}_s trim{bit} 1k"]
     lines += ["", "* blocks",
-              "Xdelay avdd 0 dc dc_b osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay",
+              "Xdelay avdd 0 tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay",
               f"Xphases dvdd 0 clk bit osc done_a done_b {PHASES} tick golref_phases", "",
               "* switch gate loads"]
     lines += [f"Cload_{net} {net} 0 {load}p" for net, load in LOADS.items()]

@@ -1,6 +1,13 @@
 * golref delay generator
 
-.subckt golref_delay avdd vss go_a go_b osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b
+.subckt golref_delay avdd vss go osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b
+
+* split the start into its two one-shots
+* go is high while one-shot a times. One-shot b times while go is low, in oscillator mode only.
+XPGI go_b go avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNGI go_b go vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPGJ go_a go_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNGJ go_a go_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * trim complements
 XPI0 trimb0 trim0 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
