@@ -2,195 +2,142 @@
 
 .subckt golref_delay avdd vss go osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b
 
-* split the start into its two one-shots
-* go is high while one-shot a times. One-shot b times while go is low, in oscillator mode only.
-XPGI go_b go avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNGI go_b go vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPGJ go_a go_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNGJ go_a go_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* trim complements
-XPI0 trimb0 trim0 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNI0 trimb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPI1 trimb1 trim1 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNI1 trimb1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPI2 trimb2 trim2 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNI2 trimb2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPI3 trimb3 trim3 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNI3 trimb3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPI4 trimb4 trim4 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNI4 trimb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPI5 trimb5 trim5 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNI5 trimb5 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* start signals
+* One-shot a runs while go is high. One-shot b runs while go is low, in oscillator mode only.
+XNGB go_b go vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPGB go_b go avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNOB osc_b osc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPOB osc_b osc avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNSB1 run_b go vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNSB2 run_b osc_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPSB1 sbx go avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPSB2 run_b osc_b sbx avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * one-shot a
 
-* start gate
-XPG1a startb_a go_a avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPG2a startb_a avdd avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG1a startb_a go_a nand_a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG2a nand_a avdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* arm delay, rises about 1.5 ns after the start and falls at once
+* The delay gives the comparator input time to reset between one-shots, and it is
+* part of t in both modes.
+XRDa go arm_a vss rppd w=0.5u l=38.5u b=0
+XCDa arm_a vss cap_cmim w=8.16u l=8.16u
+XNDRa arm_a go_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA1a hold_a arm_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPA1a hold_a arm_a avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA2a timing_a hold_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPA2a timing_a hold_a avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA3a step_a timing_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPA3a step_a timing_a avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* complementary drive of the RC network
-* Both drivers are sized alike so that the two edges into C1 and C2 coincide.
-XPD1a run_a startb_a avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XND1a run_a startb_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPD2a runb_a run_a avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XND2a runb_a run_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reset to avdd while idle
+XPRa ramp_a timing_a avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* trim string, 8.6 kOhm a code at typical
-* The segments sit at the drive end, so that a shorted segment's substrate capacitance is
-* driven instead of loading vp_a. Their lengths come from the simulated bit weights and
-* not from 2^k, because each segment's own capacitance adds to its weight. The PMOS of
-* each switch carries the current near avdd.
+* ramp capacitors, 0.4 pF stepped and 0.6 pF to avdd
+* step_a falls at the start, so the ramp begins at 0.6 avdd and the trim switches stay
+* above 0.6 avdd, where a PMOS alone conducts at every corner.
+XCTa ramp_a step_a cap_cmim w=16.33u l=16.33u
+XCFa avdd ramp_a cap_cmim w=20u l=20u
 
-* trim bit 5, shorted when 0
-XRTa5 run_a ra_5 vss rppd w=0.5u l=488.5u b=0
-XNSa5 run_a trimb5 ra_5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSa5 run_a trim5 ra_5 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+* trim string, shorted bits by PMOS
+XRTa5 avdd sa5 vss rppd w=0.5u l=303.0u b=0
+XPTa5 avdd trim5 sa5 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTa4 sa5 sa4 vss rppd w=0.5u l=151.5u b=0
+XPTa4 sa5 trim4 sa4 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTa3 sa4 sa3 vss rppd w=0.5u l=75.75u b=0
+XPTa3 sa4 trim3 sa3 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTa2 sa3 sa2 vss rppd w=0.5u l=37.83u b=0
+XPTa2 sa3 trim2 sa2 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTa1 sa2 sa1 vss rppd w=0.5u l=18.92u b=0
+XPTa1 sa2 trim1 sa1 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTa0 sa1 sa0 vss rppd w=0.5u l=9.46u b=0
+XPTa0 sa1 trim0 sa0 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRBa sa0 ramp_a vss rppd w=0.5u l=57.0u b=0
 
-* trim bit 4, shorted when 0
-XRTa4 ra_5 ra_4 vss rppd w=0.5u l=264.2u b=0
-XNSa4 ra_5 trimb4 ra_4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSa4 ra_5 trim4 ra_4 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+* connect the comparator after the step
+XPSa ramp_a step_a sense avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* trim bit 3, shorted when 0
-XRTa3 ra_4 ra_3 vss rppd w=0.5u l=134.7u b=0
-XNSa3 ra_4 trimb3 ra_3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSa3 ra_4 trim3 ra_3 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+* one-shot b
 
-* trim bit 2, shorted when 0
-XRTa2 ra_3 ra_2 vss rppd w=0.5u l=70.0u b=0
-XNSa2 ra_3 trimb2 ra_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSa2 ra_3 trim2 ra_2 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+* arm delay, rises about 1.5 ns after the start and falls at once
+* The delay gives the comparator input time to reset between one-shots, and it is
+* part of t in both modes.
+XRDb run_b arm_b vss rppd w=0.5u l=38.5u b=0
+XCDb arm_b vss cap_cmim w=8.16u l=8.16u
+XNDRb arm_b go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA1b hold_b arm_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPA1b hold_b arm_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA2b timing_b hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPA2b timing_b hold_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA3b step_b timing_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPA3b step_b timing_b avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* trim bit 1, shorted when 0
-XRTa1 ra_2 ra_1 vss rppd w=0.5u l=37.46u b=0
-XNSa1 ra_2 trimb1 ra_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSa1 ra_2 trim1 ra_1 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+* reset to avdd while idle
+XPRb ramp_b timing_b avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* trim bit 0, shorted when 0
-XRTa0 ra_1 ra_0 vss rppd w=0.5u l=19.97u b=0
-XNSa0 ra_1 trimb0 ra_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSa0 ra_1 trim0 ra_0 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
+* ramp capacitors, 0.4 pF stepped and 0.6 pF to avdd
+* step_b falls at the start, so the ramp begins at 0.6 avdd and the trim switches stay
+* above 0.6 avdd, where a PMOS alone conducts at every corner.
+XCTb ramp_b step_b cap_cmim w=16.33u l=16.33u
+XCFb avdd ramp_b cap_cmim w=20u l=20u
 
-* base resistor, sets t(0) near 40 ns
-XRBa ra_0 vp_a vss rppd w=0.5u l=125u b=0
+* trim string, shorted bits by PMOS
+XRTb5 avdd sb5 vss rppd w=0.5u l=303.0u b=0
+XPTb5 avdd trim5 sb5 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTb4 sb5 sb4 vss rppd w=0.5u l=151.5u b=0
+XPTb4 sb5 trim4 sb4 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTb3 sb4 sb3 vss rppd w=0.5u l=75.75u b=0
+XPTb3 sb4 trim3 sb3 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTb2 sb3 sb2 vss rppd w=0.5u l=37.83u b=0
+XPTb2 sb3 trim2 sb2 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTb1 sb2 sb1 vss rppd w=0.5u l=18.92u b=0
+XPTb1 sb2 trim1 sb1 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRTb0 sb1 sb0 vss rppd w=0.5u l=9.46u b=0
+XPTb0 sb1 trim0 sb0 avdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRBb sb0 ramp_b vss rppd w=0.5u l=57.0u b=0
 
-* timing capacitors, 3 units each
-* C1 is driven from the complement and C2 sits across the string, as in the modified RC
-* poly-phase filter. Equal C1 and C2 cancel the step at the start edge, so vp_a ramps from vss.
-XC1a0 vp_a runb_a cap_cmim w=8.16u l=8.16u
-XC1a1 vp_a runb_a cap_cmim w=8.16u l=8.16u
-XC1a2 vp_a runb_a cap_cmim w=8.16u l=8.16u
-XC2a0 run_a vp_a cap_cmim w=8.16u l=8.16u
-XC2a1 run_a vp_a cap_cmim w=8.16u l=8.16u
-XC2a2 run_a vp_a cap_cmim w=8.16u l=8.16u
+* connect the comparator after the step
+XPSb ramp_b step_b sense avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reset to vss while idle
-XNRa vp_a runb_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* comparator input and output reset between one-shots
+XPI1 ix timing_a avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPI2 idle timing_b ix avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI1 idle timing_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNI2 idle timing_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNRS sense idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRO out idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* inverter comparator
-* L = 0.5 um limits the crossover current during the slow ramp. The 4:1 width ratio puts the
-* threshold near avdd/2.
-XPCa cmp_a vp_a avdd avdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNCa cmp_a vp_a vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* threshold, 0.85 avdd
+XRH avdd thr vss rppd w=0.5u l=144u b=0
+XRL thr vss vss rppd w=0.5u l=817u b=0
+XCH thr vss cap_cmim w=8.16u l=8.16u
 
-* latch, pulls vp_a to avdd until the reset
-* The feedback is taken two inverters after the trip, so it cannot move the trip point.
-XPL1a latch_a done1_a avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPL2a vp_a runb_a latch_a avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* comparator bias, about 2 uA
+XRBI avdd bias vss rppd w=0.5u l=770u b=0
+XNBI bias bias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output buffer
-XPO1a doneb_a cmp_a avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNO1a doneb_a cmp_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPO2a done1_a doneb_a avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNO2a done1_a doneb_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPO3a done_a done1_a avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNO3a done_a done1_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* comparator, one for both one-shots so that their offsets cannot differ
+* The second stage copies the mirror and half the tail current, so it trips with both
+* inputs equal and the threshold does not move with the first stage's gain.
+XNC1 mir sense tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNC2 out thr tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPC1 mir mir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPC2 out mir avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNCT tail bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPC3 cmp_b out avdd avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNC3 cmp_b bias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads, short local routes
-Cwa1 vp_a vss 5f
-Cwa2 done_a vss 20f
-
-* one-shot b, enabled by osc through a start gate that matches that of one-shot a
-
-* start gate
-XPG1b startb_b go_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPG2b startb_b osc avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG1b startb_b go_b nand_b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNG2b nand_b osc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* complementary drive of the RC network
-XPD1b run_b startb_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XND1b run_b startb_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPD2b runb_b run_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XND2b runb_b run_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* trim string, 8.6 kOhm a code at typical
-
-* trim bit 5, shorted when 0
-XRTb5 run_b rb_5 vss rppd w=0.5u l=488.5u b=0
-XNSb5 run_b trimb5 rb_5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSb5 run_b trim5 rb_5 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
-
-* trim bit 4, shorted when 0
-XRTb4 rb_5 rb_4 vss rppd w=0.5u l=264.2u b=0
-XNSb4 rb_5 trimb4 rb_4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSb4 rb_5 trim4 rb_4 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
-
-* trim bit 3, shorted when 0
-XRTb3 rb_4 rb_3 vss rppd w=0.5u l=134.7u b=0
-XNSb3 rb_4 trimb3 rb_3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSb3 rb_4 trim3 rb_3 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
-
-* trim bit 2, shorted when 0
-XRTb2 rb_3 rb_2 vss rppd w=0.5u l=70.0u b=0
-XNSb2 rb_3 trimb2 rb_2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSb2 rb_3 trim2 rb_2 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
-
-* trim bit 1, shorted when 0
-XRTb1 rb_2 rb_1 vss rppd w=0.5u l=37.46u b=0
-XNSb1 rb_2 trimb1 rb_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSb1 rb_2 trim1 rb_1 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
-
-* trim bit 0, shorted when 0
-XRTb0 rb_1 rb_0 vss rppd w=0.5u l=19.97u b=0
-XNSb0 rb_1 trimb0 rb_0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSb0 rb_1 trim0 rb_0 avdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
-
-* base resistor, sets t(0) near 40 ns
-XRBb rb_0 vp_b vss rppd w=0.5u l=125u b=0
-
-* timing capacitors, 3 units each
-XC1b0 vp_b runb_b cap_cmim w=8.16u l=8.16u
-XC1b1 vp_b runb_b cap_cmim w=8.16u l=8.16u
-XC1b2 vp_b runb_b cap_cmim w=8.16u l=8.16u
-XC2b0 run_b vp_b cap_cmim w=8.16u l=8.16u
-XC2b1 run_b vp_b cap_cmim w=8.16u l=8.16u
-XC2b2 run_b vp_b cap_cmim w=8.16u l=8.16u
-
-* reset to vss while idle
-XNRb vp_b runb_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* inverter comparator
-XPCb cmp_b vp_b avdd avdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNCb cmp_b vp_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* latch, pulls vp_b to avdd until the reset
-XPL1b latch_b done1_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPL2b vp_b runb_b latch_b avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* output buffer
-XPO1b doneb_b cmp_b avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNO1b doneb_b cmp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPO2b done1_b doneb_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNO2b done1_b doneb_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPO3b done_b done1_b avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNO3b done_b done1_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* done while timing and above the threshold
+XPO1a oxa cmp_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPO2a done_a step_a oxa avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNO1a done_a cmp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNO2a done_a step_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPO1b oxb cmp_b avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPO2b done_b step_b oxb avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNO1b done_b cmp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNO2b done_b step_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads, short local routes
-Cwb1 vp_b vss 5f
-Cwb2 done_b vss 20f
+Cws sense vss 5f
+Cwa done_a vss 20f
+Cwb done_b vss 20f
 
 .ends golref_delay

@@ -3,106 +3,126 @@
 .subckt golref_phases dvdd vss clk bit osc done_a done_b p1 p1b p1a p1ab p2 p2b pre_b rp rp_b dc dc_b
 + xp xpb xn xnb tick
 
-* clock input
-Xck ck clk dvdd vss sg13g2_buf_2
+* phi1 and phi2 without overlap
+* Each phase starts only once the other has ended at its output, so the order holds at every
+* corner. phi2 also waits for dc, so the emitter switches are open before the precharge.
+XNCK ck_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPCK ck_b clk dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNA0 one ck_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNA1 one p2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPA0 one_0 ck_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPA1 one p2 one_0 dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN1AB p1ab one vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1AB p1ab one dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN1A p1a p1ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1A p1a p1ab dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN1B p1b p1a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP1B p1b p1a dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN1 p1 p1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP1 p1 p1b dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNB0 two clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNB1 two p1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNB2 two dc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPB0 two_0 clk dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPB1 two_1 p1 two_0 dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPB2 two dc two_1 dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XN2B p2b two vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP2B p2b two dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN2 p2 p2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP2 p2 p2b dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* delayed clocks, 5 ns a stage
-* Each stage is an RC between two inverters, so its delay tracks rppd and cap_cmim instead of the
-* gate delay, which spreads over 2:1 across the corners.
-Xd1i d1i ck dvdd vss sg13g2_inv_1
-XRd1 d1i d1m vss rppd w=0.5u l=60u b=0
-XCd1a d1m vss cap_cmim w=8.16u l=8.16u
-XCd1b d1m vss cap_cmim w=8.16u l=8.16u
-Xd1o ck_d5 d1m dvdd vss sg13g2_inv_1
+* polarity steering in phi2
+XNBIT bit_b bit vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPBIT bit_b bit dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNXP0 xp p2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNXP1 xp bit_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPXP0 xp_0 p2b dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPXP1 xp bit_b xp_0 dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNXPB xpb xp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPXPB xpb xp dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNXN0 xn p2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNXN1 xn bit vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPXN0 xn_0 p2b dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPXN1 xn bit xn_0 dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNXNB xnb xn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPXNB xnb xn dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-Xd2i d2i ck_d5 dvdd vss sg13g2_inv_1
-XRd2 d2i d2m vss rppd w=0.5u l=60u b=0
-XCd2a d2m vss cap_cmim w=8.16u l=8.16u
-XCd2b d2m vss cap_cmim w=8.16u l=8.16u
-Xd2o ck_d10 d2m dvdd vss sg13g2_inv_1
+* precharge end, 20 ns after phi1 starts
+* An RC into an inverter sets the delay, and phi2 discharges the capacitor at once, so the
+* avdd switch closes with phi2 and nothing switches 20 ns after clk falls.
+XRD p1a late vss rppd w=0.5u l=196u b=0
+XCD late vss cap_cmim w=11.55u l=11.55u
+XNDR late p2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNLB late_b late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPLB late_b late dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNPRE pre_b late_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XPPRE pre_b late_b dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-Xd3i d3i ck_d10 dvdd vss sg13g2_inv_1
-XRd3 d3i d3m vss rppd w=0.5u l=60u b=0
-XCd3a d3m vss cap_cmim w=8.16u l=8.16u
-XCd3b d3m vss cap_cmim w=8.16u l=8.16u
-Xd3o ck_d15 d3m dvdd vss sg13g2_inv_1
+* discharge window, from the precharge end to the end of phi1
+XNW0 window late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNW1 window p1ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPW0 window_0 late_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPW1 window p1ab window_0 dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNI0 idle window vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNI1 idle osc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPI0 idle_0 window dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPI1 idle osc idle_0 dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-Xd4i d4i ck_d15 dvdd vss sg13g2_inv_1
-XRd4 d4i d4m vss rppd w=0.5u l=60u b=0
-XCd4a d4m vss cap_cmim w=8.16u l=8.16u
-XCd4b d4m vss cap_cmim w=8.16u l=8.16u
-Xd4o ck_d20 d4m dvdd vss sg13g2_inv_1
+* phi_dc latch
+* done_a ends phi_dc. In oscillator mode done_b starts the next one-shot a, and the latch is
+* free of the clock, so both halves of the period pass through the same gates.
+XNEB0 ended_b done_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNEB1 ended_b ended vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPEB0 ended_b_0 done_a dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPEB1 ended_b ended ended_b_0 dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNE0 ended done_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNE1 ended idle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNE2 ended ended_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPE0 ended_0 done_b dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPE1 ended_1 idle ended_0 dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPE2 ended ended_b ended_1 dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNQ0 q ended vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNQ1 q idle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPQ0 q_0 ended dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPQ1 q idle q_0 dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNQB q_b q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPQB q_b q dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNTK tick q_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPTK tick q_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* 10 ns stage
-Xd5i d5i ck_d20 dvdd vss sg13g2_inv_1
-XRd5 d5i d5m vss rppd w=0.5u l=120u b=0
-XCd5a d5m vss cap_cmim w=8.16u l=8.16u
-XCd5b d5m vss cap_cmim w=8.16u l=8.16u
-Xd5o ck_d30 d5m dvdd vss sg13g2_inv_1
+* right plates, from phi1 to the end of phi_dc
+* In oscillator mode the ended latch is ignored and the window follows the clock.
+XNEC0 ended_conv ended_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNEC1 ended_conv osc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPEC0 ended_conv_0 ended_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPEC1 ended_conv osc ended_conv_0 dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNR0 rp_n p1ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNR1 rp_n ended_conv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPR0 rp_n_0 p1ab dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPR1 rp_n ended_conv rp_n_0 dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNRB rp_b rp_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPRB rp_b rp_n dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNRP rp rp_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XPRP rp rp_b dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* phi1, phi1 advanced and phi2
-Xp1g p1_n ck_d5 ck_d10 dvdd vss sg13g2_nand2_1
-Xp1d p1 p1_n dvdd vss sg13g2_inv_4
-Xp1bd p1b p1 dvdd vss sg13g2_inv_4
-Xp1ag p1a_n ck ck_d10 dvdd vss sg13g2_nand2_1
-Xp1ad p1a p1a_n dvdd vss sg13g2_inv_4
-Xp1abd p1ab p1a dvdd vss sg13g2_inv_4
-Xp2g p2_r ck ck_d15 dvdd vss sg13g2_nor2_1
-Xp2d p2 p2_r dvdd vss sg13g2_buf_4
-Xp2bd p2b p2 dvdd vss sg13g2_inv_4
-
-* precharge, open from clk rise + 15 ns to phi2
-Xpre pre_b ck_d15 dvdd vss sg13g2_buf_8
-
-* polarity steering
-Xbitn bit_n bit dvdd vss sg13g2_inv_1
-Xxpg xp_n p2_r bit dvdd vss sg13g2_nand2_1
-Xxpd xp xp_n dvdd vss sg13g2_inv_4
-Xxpbd xpb xp dvdd vss sg13g2_inv_4
-Xxng xn_n p2_r bit_n dvdd vss sg13g2_nand2_1
-Xxnd xn xn_n dvdd vss sg13g2_inv_4
-Xxnbd xnb xn dvdd vss sg13g2_inv_4
-
-* start and stop of phi_dc
-Xoscn osc_n osc dvdd vss sg13g2_inv_1
-Xd20n ck_d20_n ck_d20 dvdd vss sg13g2_inv_1
-Xkick kick ck_d20_n ck_d30 osc dvdd vss sg13g2_nor3_1
-Xidle idle ck osc dvdd vss sg13g2_nor2_1
-Xstart start done_b kick dvdd vss sg13g2_or2_1
-Xstop stop done_a idle dvdd vss sg13g2_or2_1
-
-* matched 3 ns delays
-* The delay lets rp open before dc. Start and stop take identical paths, so that in oscillator
-* mode each half period equals the one-shot dc width.
-Xsti sti start dvdd vss sg13g2_inv_1
-XRst sti stm vss rppd w=0.5u l=36u b=0
-XCsta stm vss cap_cmim w=8.16u l=8.16u
-XCstb stm vss cap_cmim w=8.16u l=8.16u
-Xsto start_d stm dvdd vss sg13g2_inv_1
-Xspi spi stop dvdd vss sg13g2_inv_1
-XRsp spi spm vss rppd w=0.5u l=36u b=0
-XCspa spm vss cap_cmim w=8.16u l=8.16u
-XCspb spm vss cap_cmim w=8.16u l=8.16u
-Xspo stop_d spm dvdd vss sg13g2_inv_1
-
-* phi_dc latch and emitter-switch drivers
-* buf_8 drives about 1 pF in 1 ns, five times the switch gates of the DAC core
-Xlq q stop_d qb dvdd vss sg13g2_nor2_1
-Xlqb qb start_d q dvdd vss sg13g2_nor2_1
-Xdcp dc_p q dvdd vss sg13g2_buf_2
-Xdcd dc dc_p dvdd vss sg13g2_buf_8
-Xdcbp dcb_p qb dvdd vss sg13g2_buf_2
-Xdcbd dc_b dcb_p dvdd vss sg13g2_buf_8
-Xtick tick q dvdd vss sg13g2_buf_1
-
-* right plates, from phi1 until the end of phi_dc
-Xwn ck_d30_n ck_d30 dvdd vss sg13g2_inv_1
-Xwg w ck_d10 ck_d30_n dvdd vss sg13g2_and2_1
-Xwq wq w q dvdd vss sg13g2_or2_1
-Xdan done_a_n done_a dvdd vss sg13g2_inv_1
-Xrpg rp_r wq done_a_n ck osc_n dvdd vss sg13g2_and4_1
-Xrpd rp rp_r dvdd vss sg13g2_buf_8
-Xrpbd rp_b rp dvdd vss sg13g2_inv_4
+* emitter switches, 1 ns after rp
+* Both edges of dc pass the same RC, so t at dc equals the latch's pulse.
+XNQO0 shot_b q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNQO1 shot_b osc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPQO0 shot_b_0 q dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPQO1 shot_b osc shot_b_0 dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNDS0 dc_n shot_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNDS1 dc_n rp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNDS2 dc_n late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPDS0 dc_n_0 shot_b dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPDS1 dc_n_1 rp_b dc_n_0 dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XPDS2 dc_n late_b dc_n_1 dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRE dc_n dc_d vss rppd w=0.5u l=29.5u b=0
+XCE dc_d vss cap_cmim w=5.77u l=5.77u
+XNDCB dc_b dc_d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPDCB dc_b dc_d dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNDC dc dc_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XPDC dc dc_b dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * wire loads, about 1 mm of route to the DAC core
 Cwp1 p1 vss 50f
@@ -111,7 +131,7 @@ Cwp1a p1a vss 50f
 Cwp1ab p1ab vss 50f
 Cwp2 p2 vss 50f
 Cwp2b p2b vss 50f
-Cwpre pre_b vss 50f
+Cwpreb pre_b vss 50f
 Cwrp rp vss 50f
 Cwrpb rp_b vss 50f
 Cwdc dc vss 50f
