@@ -12,7 +12,7 @@ Xint1 avdd vss vinp vinn u1p u1n ib_ota1 vcm p1 p1b p1a p1ab p2 p2b pre_b rp rp_
 
 Xint2 avdd vss u1p u1n u2p u2n ib_ota2 vcm p1 p1b p1a p1ab p2 p2b clr clr_b golref_int2
 
-Xcmp avdd vss u1p u1n u2p u2n vcm p1 p1b p2 p2b bit bitb golref_comparator
+Xcmp avdd vss u1p u1n u2p u2n vcm p1 p1b p2 p2b pre_b bit bitb golref_comparator
 
 Xdelay avdd vss tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay
 Xphases dvdd vss clk bit osc done_a done_b p1 p1b p1a p1ab p2 p2b pre_b rp rp_b dc dc_b
