@@ -32,9 +32,10 @@ Xdrv dvdd 0 low low low low low low low high low low low
 Xcore avdd dvdd 0 vinp vinn ibias clk bit tick trim0 trim1 trim2 trim3 trim4 trim5 osc clr clr_b
 + golref_core
 
-* next stage on the outputs
-Xbit_load bit bit_buf dvdd 0 sg13g2_inv_1
-Xframe_load frame frame_buf dvdd 0 sg13g2_inv_1
+* next stage on the outputs, on a supply of its own
+Vload load_vdd 0 pwl(0 0 1u {dvdd})
+Xbit_load bit_buf bit load_vdd 0 sg13g2_inv_1
+Xframe_load frame_buf frame load_vdd 0 sg13g2_inv_1
 
 * Damped trapezoidal steps, as in the reference deck.
 .options method=trap xmu=0.4 chgtol=1e-16

@@ -1,27 +1,108 @@
-"""Conversion bench: trim search, reference, one frame on transistors, decode, power."""
+"""Conversion bench: trim code, reference, one frame on transistors, decode, power."""
 
 import argparse
 import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
-from golref import decode, replay, spice, waveform
+import numpy as np
+
+from golref import decode, oscillator, replay, spice, waveform
 
 VIN = 0.6
 CYCLE = 1e-6
 RELEASE = 5e-6
 RESET_CYCLES = 2
+FRAME_CYCLES = 256
+RELTOL = 1e-4
+QUIET_LIMIT_A = 1e-6
+FRAME_DROP_LIMIT_V = 10e-3
 CELLS = ["golref_dac_core", "golref_input_switch", "golref_ota1", "golref_ota2",
          "golref_comparator", "golref_delay", "golref_phases", "golref_bias", "golref_vcm"]
+STDCELLS = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SEARCH_SOURCES = [spice.ROOT / "rtl" / "golref_ctrl.sv", spice.ROOT / "benches" / "ctrl_search_tb.sv"]
+
+# dvdd is quiet from 250 ns to 450 ns after clk falls: phi2 and its delayed clocks have settled
+QUIET_FROM = 0.25e-6
+QUIET_TO = 0.45e-6
+
+FRAME_COLUMNS = ["clk", "frame", "bit", "iavdd", "idvdd", "dvdd"]
+FRAME_VECTORS = "v(clk) v(frame) v(bit) i(vavdd) i(vdvdd) v(dvdd)"
+STATE_COLUMNS = ["u1p", "u1n", "u2p", "u2n", "dc"]
+STATE_VECTORS = "v(xcore.u1p) v(xcore.u1n) v(xcore.u2p) v(xcore.u2n) v(xcore.dc)"
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def deck_with_point(point, body, cells=CELLS):
     """A signoff-style deck made runnable: corner header, leaf cells, and $ROOT resolved."""
-    body = body.replace("$ROOT", str(spice.ROOT))
+    body = body.replace("$ROOT", str(spice.ROOT)).replace("$PDK_STDCELL", str(STDCELLS))
     lines = body.splitlines()
     title, rest = lines[0], lines[1:]
     return "\n".join([title, *spice.header_lines(point), *spice.netlist_lines(point, cells), *rest]) + "\n"
 
+
+# Trim search
+
+def run_search(table, folder):
+    """One Icarus run of the controller against the table; ('need', code) or ('done', code)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "ctrl_search.vvp"
+    if not binary.exists():
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SEARCH_SOURCES)],
+                               capture_output=True, text=True)
+        if build.returncode:
+            raise SearchError(f"iverilog failed: {build.stderr.strip()}")
+    path = folder / "half_periods.txt"
+    path.write_text("".join(f"{code} {half:.4f}\n" for code, half in sorted(table.items())))
+    run = subprocess.run(["vvp", "-n", str(binary), f"+table={path}"], capture_output=True, text=True)
+    if run.returncode:
+        raise SearchError(f"vvp failed: {(run.stdout + run.stderr).strip()}")
+    return parse_search(run.stdout)
+
+
+def parse_search(text):
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["need"] and len(fields) == 2 and fields[1].isdigit():
+            return "need", int(fields[1])
+        if fields[:1] == ["done"] and len(fields) == 4:
+            code, done, error = fields[1:]
+            if not code.isdigit() or done != "1" or error != "0":
+                raise SearchError(f"the search ended without a clean calibration: {line!r}")
+            return "done", int(code)
+        if fields[:1] == ["timeout"]:
+            raise SearchError(f"the search never started a frame: {line!r}")
+    raise SearchError("the controller bench printed no result")
+
+
+def search(point, folder, measure=oscillator.run):
+    """The code that the controller keeps, t at it in ns, and the codes it asked for in order."""
+    folder = Path(folder)
+    table = {}
+    visited = []
+    while len(visited) <= 64:
+        state, code = run_search(table, folder)
+        if state == "done":
+            return code, table[code], visited
+        print(f"search: code {code} asked for, running its oscillator", flush=True)
+        table[code] = measure(point, code, folder / f"oscillator_{code}")
+        visited.append(code)
+        print(f"search: t({code}) = {table[code]:.3f} ns", flush=True)
+    raise SearchError("the search asked for more codes than exist")
+
+
+# Reference
 
 def reference(point, code, folder):
     """Vref_eq from the reference deck at the given trim code."""
@@ -35,12 +116,19 @@ def reference(point, code, folder):
     return found["vref_v"]
 
 
-def frame_deck(point, code, folder, vin=VIN):
-    """One frame of the whole converter, the controller's outputs replayed from its RTL."""
-    stop_ns = int((RELEASE + (3 + RESET_CYCLES + 256 + 1) * CYCLE) * 1e9)
+# Frame
+
+def frame_stop(cycles):
+    return RELEASE + (3 + RESET_CYCLES + cycles + 1) * CYCLE
+
+
+def frame_deck(point, code, folder, vin=VIN, cycles=FRAME_CYCLES, reltol=RELTOL, states=False):
+    """The whole converter from reset release, the controller's outputs replayed from its RTL."""
+    stop_ns = int(round(frame_stop(cycles) * 1e9))
     changes = replay.parse(replay.simulate(code, int(RELEASE * 1e9), stop_ns, folder))
     sources = "\n".join(f"Vctl_{name} {name}_d 0 pwl({replay.pwl(changes, name, 'dvdd')})"
-                         for name in replay.OUTPUTS)
+                        for name in replay.OUTPUTS)
+    vectors = FRAME_VECTORS + (" " + STATE_VECTORS if states else "")
     return f"""* golref one conversion
 .include $ROOT/spice/golref_int1.spice
 .include $ROOT/spice/golref_int2.spice
@@ -76,74 +164,162 @@ Xdrv dvdd 0 trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d osc_d clr_d frame_d 
 Xcore avdd dvdd 0 vinp vinn ibias clk bit tick trim0 trim1 trim2 trim3 trim4 trim5 osc clr clr_b
 + golref_core
 
-* next stage on the outputs
-Xbit_load bit bit_buf dvdd 0 sg13g2_inv_1
-Xframe_load frame frame_buf dvdd 0 sg13g2_inv_1
+* next stage on the outputs, on a supply of its own
+Vload load_vdd 0 {{dvdd}}
+Xbit_load bit_buf bit load_vdd 0 sg13g2_inv_1
+Xframe_load frame_buf frame load_vdd 0 sg13g2_inv_1
 
 * Damped trapezoidal steps, as in the reference deck.
-.options method=trap xmu=0.4 chgtol=1e-16
-.save v(clk) v(frame) v(bit) i(vavdd) i(vdvdd)
+.options method=trap xmu=0.4 chgtol=1e-16 reltol={reltol:g}
+.save {vectors}
 .control
 tran 50n {stop_ns}n
-wrdata frame.txt v(clk) v(frame) v(bit) i(vavdd) i(vdvdd)
+wrdata frame.txt {vectors}
 .endc
 .end
 """
 
 
-def convert(point, folder, code, vin=VIN):
-    """One frame with the code loaded: the decoded code and the power in uW."""
-    deck = frame_deck(point, code, folder, vin)
-    stdcell = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    deck = deck.replace("$PDK_STDCELL", str(stdcell))
-    spice.run(deck_with_point(point, deck), folder, "frame")
-    table = waveform.read_table(folder / "frame.txt", ["clk", "frame", "bit", "iavdd", "idvdd"])
-    bits, edges = waveform.frame_bits(table, point["vdd"])
-    (folder / "bits.txt").write_text("".join(map(str, bits)) + "\n")
+def quiet_current(time, current, clk_falls):
+    """Largest mean supply current over the quiet window after each clk fall."""
+    means = []
+    for fall in clk_falls:
+        start, stop = fall + QUIET_FROM, fall + QUIET_TO
+        if stop > time[-1]:
+            break
+        means.append(waveform.mean_power(time, current, 1.0, start, stop))
+    if not means:
+        raise waveform.WaveformError("no quiet window inside the frame")
+    return max(means)
+
+
+def frame_low_margin(time, frame, supply, vdd, start, stop):
+    """Largest drop of frame below the supply between start and stop, in V."""
+    if not start < stop <= time[-1]:
+        raise waveform.WaveformError("the frame window lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise waveform.WaveformError("no sample of frame inside its window")
+    if (frame[inside] < vdd / 2).any():
+        raise waveform.WaveformError("frame is low inside its window")
+    return float(np.max(supply[inside] - frame[inside]))
+
+
+def sample_states(table, clk_rises):
+    """u1, u2 and t of each cycle: u1 and u2 5 ns before each clk rise, t as the dc width."""
+    time = table["time"]
+    before = clk_rises - 5e-9
+    u1 = waveform.sample(time, table["u1p"] - table["u1n"], before)
+    u2 = waveform.sample(time, table["u2p"] - table["u2n"], before)
+    half = float(np.median(table["dvdd"])) / 2
+    falls = waveform.falling_edges(time, table["dc"], half)
+    rises = waveform.falling_edges(time, -table["dc"], -half)
+    widths = []
+    for start, stop in zip(clk_rises[:-1], clk_rises[1:]):
+        rise = rises[(rises > start) & (rises < stop)]
+        fall = falls[(falls > start) & (falls < stop)]
+        if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
+            raise waveform.WaveformError(f"no single dc pulse in the cycle from {start * 1e6:.3f} us")
+        widths.append(fall[0] - rise[0])
+    return u1[1:], u2[1:], np.array(widths)
+
+
+def run_frame(point, folder, code, vin=VIN, cycles=FRAME_CYCLES, reltol=RELTOL, states=False):
+    """Run the frame deck; the table, the clk falls inside the frame and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = frame_deck(point, code, folder, vin, cycles, reltol, states)
+    before = cpu_seconds()
+    spice.run(deck_with_point(point, deck), folder, "frame", timeout=48 * 3600)
+    cpu = cpu_seconds() - before
+    columns = FRAME_COLUMNS + (STATE_COLUMNS if states else [])
+    table = waveform.read_table(folder / "frame.txt", columns)
+    return table, cpu
+
+
+def measure_frame(point, table, cycles):
+    """Bits, power in uW, quiet dvdd current in A and frame's drop below dvdd in V."""
+    bits, edges = waveform.frame_bits(table, point["dvdd"], cycles)
     start = edges[0] - CYCLE / 2
-    stop = start + 256 * CYCLE
+    stop = start + cycles * CYCLE
+
     # ngspice gives a source's current flowing into its positive node, so the supply draw is -i
-    power = (waveform.mean_power(table["time"], -table["iavdd"], point["vdd"], start, stop)
-             + waveform.mean_power(table["time"], -table["idvdd"], point["dvdd"], start, stop))
-    return decode.code(bits), power * 1e6
+    time = table["time"]
+    power = (waveform.mean_power(time, -table["iavdd"], point["vdd"], start, stop)
+             + waveform.mean_power(time, -table["idvdd"], point["dvdd"], start, stop))
+    quiet = quiet_current(time, -table["idvdd"], edges)
+    drop = frame_low_margin(time, table["frame"], table["dvdd"], point["dvdd"], start + 50e-9,
+                            min(stop, time[-1]))
+    return bits, power * 1e6, quiet, drop
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--print-code", action="store_true", help="print the code as well")
     parser.add_argument("--code", type=int, help="skip the search and load this trim code")
+    parser.add_argument("--cycles", type=int, default=FRAME_CYCLES,
+                        help="stop the frame after this many conversion cycles")
     args = parser.parse_args(argv)
+    if not 1 <= args.cycles <= FRAME_CYCLES:
+        parser.error(f"--cycles must be 1 to {FRAME_CYCLES}")
     point = spice.corner()
     folder = Path(point["dir"])
     folder.mkdir(parents=True, exist_ok=True)
-
     print(f"conversion at {point['name']}: {point['vdd']} V, {point['temp']} C", flush=True)
+
+    # Find the code against the oscillator
     if args.code is None:
-        from golref import trim
-        code, t_ns = trim.search(point, folder / "search")
-        print(f"trim search: code {code}, t {t_ns:.1f} ns", flush=True)
-        print(f"trim_code = {code}")
-        print(f"t_ns = {t_ns:.3f}")
+        before = cpu_seconds()
+        code, t_ns, visited = search(point, folder / "search")
+        print(f"search: kept code {code} after {len(visited)} codes ({' '.join(map(str, visited))}), "
+              f"{cpu_seconds() - before:.0f} CPU s", flush=True)
     else:
         code = args.code
+        t_ns = oscillator.run(point, code, folder / f"oscillator_{code}")
+        visited = [code]
+    print(f"trim_code = {code}")
+    print(f"t_ns = {t_ns:.3f}")
+    print(f"codes_visited = {len(visited)}", flush=True)
 
+    # Read Vref_eq at that code
+    before = cpu_seconds()
     vref = reference(point, code, folder / "reference")
+    print(f"reference: {cpu_seconds() - before:.0f} CPU s", flush=True)
     print(f"vref_v = {vref:.6f}", flush=True)
 
-    measured, power_uw = convert(point, folder / "frame", code)
-    error = decode.error_pct_fs(measured, VIN, vref)
-    print(f"code = {measured}")
-    print(f"expected_code = {decode.expected_code(VIN, vref):.1f}")
-    print(f"code_error_signed_pct_fs = {error:.4f}")
-    print(f"error_pct_fs = {abs(error):.4f}")
+    # Convert
+    table, cpu = run_frame(point, folder / "frame", code, cycles=args.cycles,
+                           states=args.cycles < FRAME_CYCLES)
+    simulated_us = table["time"][-1] * 1e6
+    print(f"frame: {args.cycles} cycles, {simulated_us:.1f} us in {cpu:.0f} CPU s")
+    print(f"cpu_s_per_us = {cpu / simulated_us:.2f}", flush=True)
+    bits, power_uw, quiet, drop = measure_frame(point, table, args.cycles)
+    (folder / "frame" / "bits.txt").write_text("".join(map(str, bits)) + "\n")
+    print(f"quiet_dvdd_ua = {quiet * 1e6:.4f}")
+    print(f"frame_drop_mv = {drop * 1e3:.3f}")
     print(f"power_uw = {power_uw:.3f}")
-    return 0
+    failed = []
+    if quiet > QUIET_LIMIT_A:
+        failed.append(f"quiet dvdd current {quiet * 1e6:.3f} uA is above {QUIET_LIMIT_A * 1e6:g} uA")
+    if drop > FRAME_DROP_LIMIT_V:
+        failed.append(f"frame stays {drop * 1e3:.1f} mV below dvdd")
+    if args.cycles < FRAME_CYCLES:
+        print(f"conversion: stopped after {args.cycles} cycles, ones density {bits.mean():.4f}, no code")
+    else:
+        measured = decode.code(bits)
+        error = decode.error_pct_fs(measured, VIN, vref)
+        print(f"code = {measured}")
+        print(f"expected_code = {decode.expected_code(VIN, vref):.1f}")
+        print(f"code_error_signed_pct_fs = {error:.4f}")
+        print(f"error_pct_fs = {abs(error):.4f}")
+    for problem in failed:
+        print(f"conversion failed: {problem}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, replay.ReplayError, waveform.WaveformError, decode.DecodeError,
-            OSError) as error:
+            SearchError, OSError, subprocess.SubprocessError) as error:
         print(f"conversion failed: {error}", file=sys.stderr)
         sys.exit(1)
