@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/golref.toml
 CODE ?= 32
 
-.PHONY: all rtl unit signoff test convert convert-search trim clean
+.PHONY: all rtl unit signoff test convert convert-code convergence calibration oscillator trim clean
 
 all: rtl
 
@@ -22,13 +22,26 @@ signoff: rtl
 
 test: unit signoff
 
-# one conversion at typical with the trim code loaded by override
+# one conversion at typical: code search, reference, frame (CYCLES stops the frame early)
+CYCLES ?= 256
 convert: rtl
-	SIGNOFF_DIR=build/convert $(PYTHON) -m golref.conversion --code $(CODE)
+	SIGNOFF_DIR=build/convert $(PYTHON) -m golref.conversion --cycles $(CYCLES)
 
-# the same with the co-simulated trim search first
-convert-search: rtl
-	SIGNOFF_DIR=build/convert $(PYTHON) -m golref.conversion
+# the same with the search skipped and CODE loaded
+convert-code: rtl
+	SIGNOFF_DIR=build/convert_$(CODE) $(PYTHON) -m golref.conversion --code $(CODE) --cycles $(CYCLES)
+
+# the first 20 frame cycles at reltol 1e-4 and 1e-5
+convergence: rtl
+	SIGNOFF_DIR=build/convergence $(PYTHON) -m golref.convergence --code $(CODE)
+
+# oscillator-mode cycles, then the first conversion cycles
+calibration: rtl
+	SIGNOFF_DIR=build/calibration $(PYTHON) -m golref.calibration --code $(CODE)
+
+# t at CODE from a short oscillator transient
+oscillator:
+	SIGNOFF_DIR=build/oscillator $(PYTHON) -m golref.oscillator $(CODE)
 
 trim: rtl
 	SIGNOFF_DIR=build/trim $(PYTHON) -m golref.trim

@@ -126,10 +126,17 @@ def frame_deck(point, code, folder, vin=VIN, cycles=FRAME_CYCLES, reltol=RELTOL,
     """The whole converter from reset release, the controller's outputs replayed from its RTL."""
     stop_ns = int(round(frame_stop(cycles) * 1e9))
     changes = replay.parse(replay.simulate(code, int(RELEASE * 1e9), stop_ns, folder))
+    vectors = FRAME_VECTORS + (" " + STATE_VECTORS if states else "")
+    title = "golref one conversion"
+    comment = "controller outputs, replayed from rtl/golref_ctrl.sv with trim_load and this code"
+    return converter_deck(title, comment, changes, vectors, stop_ns, vin, reltol, "frame.txt")
+
+
+def converter_deck(title, comment, changes, vectors, stop_ns, vin=VIN, reltol=RELTOL, output="frame.txt"):
+    """The whole converter with the controller's outputs as sources through its own buffers."""
     sources = "\n".join(f"Vctl_{name} {name}_d 0 pwl({replay.pwl(changes, name, 'dvdd')})"
                         for name in replay.OUTPUTS)
-    vectors = FRAME_VECTORS + (" " + STATE_VECTORS if states else "")
-    return f"""* golref one conversion
+    return f"""* {title}
 .include $ROOT/spice/golref_int1.spice
 .include $ROOT/spice/golref_int2.spice
 .include $ROOT/spice/golref.spice
@@ -154,7 +161,7 @@ Ibias avdd ibias 1u
 Vclk clk_src 0 pulse(0 {{dvdd}} 0 2n 2n 498n 1u)
 Rclk clk_src clk 50
 
-* controller outputs, replayed from rtl/golref_ctrl.sv with trim_load and this code
+* {comment}
 {sources}
 
 * controller output buffers
@@ -174,7 +181,7 @@ Xframe_load frame_buf frame load_vdd 0 sg13g2_inv_1
 .save {vectors}
 .control
 tran 50n {stop_ns}n
-wrdata frame.txt {vectors}
+wrdata {output} {vectors}
 .endc
 .end
 """
@@ -205,36 +212,42 @@ def frame_low_margin(time, frame, supply, vdd, start, stop):
     return float(np.max(supply[inside] - frame[inside]))
 
 
-def sample_states(table, clk_rises):
-    """u1, u2 and t of each cycle: u1 and u2 5 ns before each clk rise, t as the dc width."""
+def sample_states(table, starts, supply):
+    """u1, u2 and t of each cycle: u1 and u2 5 ns before the cycle ends, t as the dc pulse width."""
     time = table["time"]
-    before = clk_rises - 5e-9
-    u1 = waveform.sample(time, table["u1p"] - table["u1n"], before)
-    u2 = waveform.sample(time, table["u2p"] - table["u2n"], before)
-    half = float(np.median(table["dvdd"])) / 2
-    falls = waveform.falling_edges(time, table["dc"], half)
-    rises = waveform.falling_edges(time, -table["dc"], -half)
+    starts = np.asarray(starts)
+    ends = starts + CYCLE
+    if len(starts) == 0 or ends[-1] > time[-1]:
+        raise waveform.WaveformError("the cycles to sample lie outside the run")
+    u1 = waveform.sample(time, table["u1p"] - table["u1n"], ends - 5e-9)
+    u2 = waveform.sample(time, table["u2p"] - table["u2n"], ends - 5e-9)
+    falls = waveform.falling_edges(time, table["dc"], supply / 2)
+    rises = waveform.falling_edges(time, -table["dc"], -supply / 2)
     widths = []
-    for start, stop in zip(clk_rises[:-1], clk_rises[1:]):
+    for start, stop in zip(starts, ends):
         rise = rises[(rises > start) & (rises < stop)]
         fall = falls[(falls > start) & (falls < stop)]
         if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
             raise waveform.WaveformError(f"no single dc pulse in the cycle from {start * 1e6:.3f} us")
         widths.append(fall[0] - rise[0])
-    return u1[1:], u2[1:], np.array(widths)
+    return u1, u2, np.array(widths)
 
 
-def run_frame(point, folder, code, vin=VIN, cycles=FRAME_CYCLES, reltol=RELTOL, states=False):
-    """Run the frame deck; the table, the clk falls inside the frame and the CPU seconds."""
+def run_frame(point, folder, code, vin=VIN, cycles=FRAME_CYCLES, reltol=RELTOL, states=False, reuse=False):
+    """Run the frame deck; the table and the CPU seconds (None when an identical run was reused)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = frame_deck(point, code, folder, vin, cycles, reltol, states)
-    before = cpu_seconds()
-    spice.run(deck_with_point(point, deck), folder, "frame", timeout=48 * 3600)
-    cpu = cpu_seconds() - before
+    deck = deck_with_point(point, frame_deck(point, code, folder, vin, cycles, reltol, states))
     columns = FRAME_COLUMNS + (STATE_COLUMNS if states else [])
-    table = waveform.read_table(folder / "frame.txt", columns)
-    return table, cpu
+    done = folder / "frame.txt"
+    if reuse and done.exists() and (folder / "frame.sp").exists() and (folder / "frame.sp").read_text() == deck:
+        print(f"frame: reusing the identical run in {folder}", flush=True)
+        return waveform.read_table(done, columns), None
+    done.unlink(missing_ok=True)
+    before = cpu_seconds()
+    spice.run(deck, folder, "frame", timeout=48 * 3600)
+    cpu = cpu_seconds() - before
+    return waveform.read_table(done, columns), cpu
 
 
 def measure_frame(point, table, cycles):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from golref import conversion, netcheck, oscillator, spice
+from golref import calibration, conversion, netcheck, oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -91,3 +91,8 @@ def test_garbled_line_fails(known):
         netcheck.check_deck("* garbled\nM1 a b\n.end\n", *known)
     with pytest.raises(netcheck.NetError):
         netcheck.check_deck("* empty\n.end\n", *known)
+
+
+def test_calibration_deck_is_clean(known):
+    print("checking the calibration-then-frame deck")
+    assert netcheck.check_deck(calibration.deck(32), *known) == []
