@@ -129,3 +129,16 @@ XSPICE slows the whole transient
 Integrators left running in reset
   The controller held clr low in reset and during calibration, so the integrators drifted until
   the first frame. clr is now high whenever no frame runs.
+
+Conversion bench
+----------------
+
+Load inverters fought the converter
+  The frame and start-up benches connected the kit inverter input first, but the kit's pin order
+  is Y A VDD VSS. The bit load drove bit from a floating input against the comparator, and the
+  frame load fought the controller's frame buffer, so the first cut recorded 334 uW. Both loads now
+  sit on their real inputs and on a supply of their own (load_vdd), so the power figure holds only
+  avdd and dvdd. A unit test (tests/test_netcheck.py) flattens every bench, every subcircuit file
+  and every deck that the commands write, and fails when a kit cell's output shares its net with
+  another driver or a kit cell's input is undriven. The first cut's start-up bench is kept as a
+  case that must fail.

@@ -45,10 +45,20 @@ def cpu_seconds():
 
 def deck_with_point(point, body, cells=CELLS):
     """A signoff-style deck made runnable: corner header, leaf cells, and $ROOT resolved."""
-    body = body.replace("$ROOT", str(spice.ROOT)).replace("$PDK_STDCELL", str(STDCELLS))
+    netlist = Path(point["netlist"]).read_text(errors="replace").lower() if point["netlist"] else ""
+    cells_lines = spice.netlist_lines(point, cells)
+
+    # signoff's netlist brings the kit cells of the listed blocks, a hand run reads the kit's file
+    if ".subckt sg13g2_" in netlist:
+        stdcells = "* standard cells come with the netlist"
+    else:
+        stdcells = f".include {STDCELLS}"
+        if "$PDK_STDCELL" not in body:
+            cells_lines = [stdcells] + cells_lines
+    body = body.replace("$ROOT", str(spice.ROOT)).replace(".include $PDK_STDCELL", stdcells)
     lines = body.splitlines()
     title, rest = lines[0], lines[1:]
-    return "\n".join([title, *spice.header_lines(point), *spice.netlist_lines(point, cells), *rest]) + "\n"
+    return "\n".join([title, *spice.header_lines(point), *cells_lines, *rest]) + "\n"
 
 
 # Trim search
