@@ -38,19 +38,30 @@ def equivalent_pct_fs(first, second, temp_c):
 def states(point, folder, code, cycles, reltol):
     table, cpu = conversion.run_frame(point, folder, code, cycles=cycles, reltol=reltol, states=True,
                                       reuse=True)
-    _, falls = waveform.frame_bits(table, point["dvdd"], cycles)
-    found = conversion.sample_states(table, falls - conversion.CYCLE / 2, point["dvdd"])
     if cpu is not None:
         simulated = table["time"][-1] * 1e6
         print(f"convergence: reltol {reltol:g}, {simulated:.1f} us in {cpu:.0f} CPU s, "
               f"{cpu / simulated:.2f} CPU s a us", flush=True)
-    return found
+    return cycle_states(point, table, cycles)
+
+
+def cycle_states(point, table, cycles):
+    _, falls = waveform.frame_bits(table, point["dvdd"], cycles)
+    return conversion.sample_states(table, falls - conversion.CYCLE / 2, point["dvdd"])
+
+
+def saved_states(point, folder, cycles):
+    """States of the first cycles of an earlier frame run that saved them."""
+    columns = conversion.FRAME_COLUMNS + conversion.STATE_COLUMNS
+    return cycle_states(point, waveform.read_table(Path(folder) / "frame.txt", columns), cycles)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=32, help="trim code loaded in both runs")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="conversion cycles compared")
+    parser.add_argument("--saved", nargs=2, metavar="FOLDER",
+                        help="compare the first cycles of two earlier runs, at reltol 1e-4 and 1e-5")
     args = parser.parse_args(argv)
     point = spice.corner()
     folder = Path(point["dir"])
@@ -58,9 +69,11 @@ def main(argv=None):
           f"reltol {' and '.join(f'{tol:g}' for tol in TOLERANCES)}", flush=True)
 
     # Run both tolerances
-    runs = []
-    for reltol in TOLERANCES:
-        runs.append(states(point, folder / f"reltol_{reltol:g}", args.code, args.cycles, reltol))
+    if args.saved:
+        runs = [saved_states(point, saved, args.cycles) for saved in args.saved]
+    else:
+        runs = [states(point, folder / f"reltol_{reltol:g}", args.code, args.cycles, reltol)
+                for reltol in TOLERANCES]
 
     # Compare cycle by cycle
     (u1, u2, t), _ = runs
