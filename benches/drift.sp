@@ -10,33 +10,53 @@ Ibias avdd ibias 1u
 XBIAS avdd vss ibias ib_ota1 ib_ota2 ib_delay golref_bias
 XVCM avdd vss vcm golref_vcm
 
-* Clock, forced bit and reset
-* The bit is high in odd cycles and changes 50 ns after clk rise, well before phi2.
-Vclk clk_s 0 PULSE(0 {dvdd} 0 2n 2n 498n 1u)
+* Measured cycles
+* Cycles 0 and 1 let the preset common mode settle. Cycle 2 carries the bit high, cycle 3 the
+* bit low, and cycle 4 the bit high with the known input.
+.param first=2
+.param vin_known=0.5
+.csparam first={first}
+.csparam vin_known={vin_known}
+.csparam threshold={dvdd/2}
+
+* Clock and forced bit
+* The bit is high in even cycles and changes 50 ns after clk rise, well before phi2.
+* In oscillator mode clk stays high after its first rise, so the avdd switch stays open while the
+* one-shots toggle dc. The one-shot loop does not use clk, and the search reads only its period.
+Vclk clk_s 0 PULSE(0 {dvdd} 0 2n 2n {498n + osc_on*10u} {1u + osc_on*20u})
 Rclk clk_s clk 50
-Vbit bit_s 0 PULSE(0 {dvdd} 1.05u 2n 2n 998n 2u)
+Vbit bit_s 0 PULSE(0 {dvdd} 50n 2n 2n 998n 2u)
 Rbit bit_s bit 1k
-Vosc osc_s 0 0
+
+* Oscillator mode for the code search
+* osc rises in phi2 of cycle 0, after the operating point has reset the phi_dc latch.
+.param osc_on=0
+Vosc osc_s 0 PWL(0 0 5n 0 7n {osc_on*dvdd})
 Rosc osc_s osc 1k
-Vclr clr_s 0 PWL(0 {dvdd} 0.998u {dvdd} 1u 0)
-Vclrb clr_b_s 0 PWL(0 0 0.998u 0 1u {dvdd})
+
+* Hold clr low
+* The integrator starts from its preset, so no measured cycle follows a clr release.
+Vclr clr_s 0 0
+Vclrb clr_b_s 0 {dvdd}
 Rclr clr_s clr 1k
 Rclrb clr_b_s clr_b 1k
 
 * Trim code of the delay generator
-* Held at code 32 at every corner and temperature, so the drift of t is included.
-.param trim_code=32
-Vtrim0 trim0_s 0 {dvdd*(floor(trim_code/1) - 2*floor(trim_code/2))}
+* -1 runs the controller's search below. A code from 0 to 63 is used as it is.
+.param trim_code=-1
+.param code=32
+.csparam trim_code={trim_code}
+Vtrim0 trim0_s 0 {dvdd*(floor(code/1) - 2*floor(code/2))}
 Rtrim0 trim0_s trim0 1k
-Vtrim1 trim1_s 0 {dvdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+Vtrim1 trim1_s 0 {dvdd*(floor(code/2) - 2*floor(code/4))}
 Rtrim1 trim1_s trim1 1k
-Vtrim2 trim2_s 0 {dvdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+Vtrim2 trim2_s 0 {dvdd*(floor(code/4) - 2*floor(code/8))}
 Rtrim2 trim2_s trim2 1k
-Vtrim3 trim3_s 0 {dvdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+Vtrim3 trim3_s 0 {dvdd*(floor(code/8) - 2*floor(code/16))}
 Rtrim3 trim3_s trim3 1k
-Vtrim4 trim4_s 0 {dvdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
+Vtrim4 trim4_s 0 {dvdd*(floor(code/16) - 2*floor(code/32))}
 Rtrim4 trim4_s trim4 1k
-Vtrim5 trim5_s 0 {dvdd*(floor(trim_code/32) - 2*floor(trim_code/64))}
+Vtrim5 trim5_s 0 {dvdd*(floor(code/32) - 2*floor(code/64))}
 Rtrim5 trim5_s trim5 1k
 
 * Phases and discharge time
@@ -45,11 +65,9 @@ XPH dvdd vss clk bit osc done_a done_b p1 p1b p1a p1ab p2 p2b pre_b rp rp_b dc d
 XDLY avdd vss tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay
 
 * Input
-* Shorted in cycles 1 and 2, vin_known in cycle 3, changed in phi2 of cycle 2.
-.param vin_known=0.5
-.csparam vin_known={vin_known}
-Vinp vinp_s 0 PWL(0 {vdd/2} 2.7u {vdd/2} 2.702u {vdd/2 + vin_known/2})
-Vinn vinn_s 0 PWL(0 {vdd/2} 2.7u {vdd/2} 2.702u {vdd/2 - vin_known/2})
+* Shorted until phi2 of the cycle before the last, then vin_known.
+Vinp vinp_s 0 PWL(0 {vdd/2} {(first+1.7)*1u} {vdd/2} {(first+1.7)*1u+2n} {vdd/2 + vin_known/2})
+Vinn vinn_s 0 PWL(0 {vdd/2} {(first+1.7)*1u} {vdd/2} {(first+1.7)*1u+2n} {vdd/2 - vin_known/2})
 Rinp vinp_s vinp 500
 Rinn vinn_s vinn 500
 
@@ -57,61 +75,206 @@ XINT1 avdd vss vinp vinn u1p u1n ib_ota1 vcm p1 p1b p1a p1ab p2 p2b pre_b rp rp_
 + xp xpb xn xnb clr clr_b golref_int1
 
 * Next stages
-* C_S2 (5 units) and one comparator sum unit a side as kit capacitors, because the real INT2
-* and comparator cost several CPU minutes here and move no charge into INT1.
-XLP1 u1p vss cap_cmim w=8.11u l=8.11u
-XLP2 u1p vss cap_cmim w=8.11u l=8.11u
-XLP3 u1p vss cap_cmim w=8.11u l=8.11u
-XLP4 u1p vss cap_cmim w=8.11u l=8.11u
-XLP5 u1p vss cap_cmim w=8.11u l=8.11u
-XLP6 u1p vss cap_cmim w=8.11u l=8.11u
-XLN1 u1n vss cap_cmim w=8.11u l=8.11u
-XLN2 u1n vss cap_cmim w=8.11u l=8.11u
-XLN3 u1n vss cap_cmim w=8.11u l=8.11u
-XLN4 u1n vss cap_cmim w=8.11u l=8.11u
-XLN5 u1n vss cap_cmim w=8.11u l=8.11u
-XLN6 u1n vss cap_cmim w=8.11u l=8.11u
+* C_S2 (5 units) and one comparator sum unit a side as one kit capacitor each, because the real
+* INT2 and comparator cost several CPU minutes here and move no charge into INT1.
+XLP u1p vss cap_cmim w=19.95u l=19.95u
+XLN u1n vss cap_cmim w=19.95u l=19.95u
+
+* Preset the integrator at its charge balance
+* The virtual-ground common mode is set by the CB charges and settles over ten to twenty cycles
+* from any other start, so it is preset from the supply and temperature. The OTA's
+* common-mode feedback node and the shorted C_IN plates float at DC and are preset as well.
+.param vg_preset=0.665
+.param cmfb_preset={0.711 + 0.6*(vdd-1.2)}
+.csparam supply={vdd}
+.ic v(xint1.vgp)={vg_preset} v(xint1.vgn)={vg_preset} v(u1p)={vdd/2} v(u1n)={vdd/2}
++ v(xint1.cinp)={vdd/2} v(xint1.cinn)={vdd/2} v(xint1.xota.cmfb)={cmfb_preset}
+
+* Start the operating point from the idle phi_dc latch
+* The delay and phase generators form a loop through tick, and at slow and -40 C the operating
+* point ends in NaN unless it starts near the idle state.
+.nodeset v(tick)=0 v(done_a)=0 v(done_b)=0 v(dc)=0
+
+* Read the temperature
+Btemp temperature vss V=temper
+Rtemp temperature vss 1meg
 
 * Integration settings
 * Damped trapezoidal steps, because gear read Vref_eq 0.15% low and plain trap stalled at a few
 * clock edges. chgtol is cut from 10 fC, which let single cycles err by 1 fC (0.3 mV of u1).
-* 10 Gohm shunts give the floating switched-capacitor nodes a DC level. Without them the
-* operating point failed in 29 of 30 mismatch samples at slow, and the one that ran read the
-* input charge 7% low.
-.option method=trap xmu=0.4 chgtol=1e-16 rshunt=1e10
+.option method=trap xmu=0.4 chgtol=1e-16
 
 .control
 set num_threads=1
-set values = ( )
+let target = 320
+let window = 64e-6
+let first_code = -1
+let worst = 0
+let failed = 0
+let calibration = 0
+set cold_values = ( )
+set hot_values = ( )
 
-* Repeat the reference measurement at each temperature
-* Each run starts from a reset, because a run that followed another one stalled at a clock edge.
-foreach celsius -40 -10 27 55 85
-  reset
-  option temp=$celsius
-  tran 50n 4.45u
-  let u = v(u1p) - v(u1n)
-  meas tran u1 find u at=1.4u
-  meas tran u2 find u at=2.4u
-  meas tran u3 find u at=3.4u
-  meas tran u4 find u at=4.4u
-  let dac_step = (u3 - 2 * u2 + u1) / 2
-  let input_step = u4 - u3 - u2 + u1
-  let vref = vin_known * dac_step / input_step
-  echo "vref at $celsius C: $&vref V"
-  set values = ( $values $&vref )
-  destroy all
+* Calibrate at each temperature end and hold the code over the range
+foreach end_celsius -40 85
+
+  * Search the code as the controller does
+  * Six successive-approximation steps from the top bit keep a bit when the count reaches the
+  * target. A seventh window keeps the nearer of k and k+1, comparing distances in t.
+  let kept = 0
+  let trial = 32
+  let count_low = 0
+  let count_high = 0
+  let step = 0
+  let scale = 0
+  while step < 7
+    alterparam code = $&trial
+    alterparam osc_on = 1
+    reset
+    option temp=$end_celsius
+    if scale > 0
+      let span = 20e-9 + 3.25 * scale * (8 + trial)
+    else
+      let span = 30e-9 + 3.3 * (50e-9 + 6.5e-9 * trial)
+    end
+    save v(tick)
+    tran 50n $&span
+    let edge_one = -1
+    let edge_two = -1
+    meas tran edge_one when v(tick)=$&threshold rise=1
+    meas tran edge_two when v(tick)=$&threshold rise=2
+    if edge_two > edge_one
+      let half_period = (edge_two - edge_one) / 2
+    else
+      let half_period = 1
+      let failed = 1
+    end
+    let count = floor(window / half_period)
+    echo "search at $end_celsius C step $&step code $&trial t $&half_period count $&count"
+    if scale = 0
+      let scale = 1.1 * half_period / (8 + trial)
+    end
+    if step < 6
+      if count >= target
+        let kept = trial
+        let count_low = count
+      else
+        let count_high = count
+      end
+      if step < 5
+        let trial = kept + 2^(4 - step)
+      else
+        if count >= target
+          let trial = kept + 1
+        else
+          let trial = kept
+        end
+      end
+    else
+      if trial = kept
+        let count_low = count
+      else
+        let count_high = count
+      end
+    end
+    let step = step + 1
+    destroy all
+  end
+  let chosen = kept
+  if (target - count_high) * count_low < (count_low - target) * count_high
+    let chosen = kept + 1
+  end
+  if kept = 63
+    let failed = 1
+  end
+  echo "code calibrated at $end_celsius C: $&chosen"
+
+  * Measure Vref_eq at each temperature, or reuse the runs of the same code
+  if chosen = first_code
+    set hot_values = ( $cold_values )
+  else
+    foreach celsius -40 27 85
+      let vg_preset = 0.665 + 0.85 * (supply - 1.2) + 1.5e-3 * ($celsius - 27)
+      alterparam vg_preset = $&vg_preset
+      alterparam code = $&chosen
+      alterparam osc_on = 0
+      reset
+      option temp=$celsius
+      save v(temperature) v(u1p) v(u1n) v(xint1.vgp) v(xint1.vgn) v(rp) v(dc)
+      + v(xint1.xdac.lefta) v(xint1.xdac.leftb) v(xint1.xdac.leftc)
+      let span = (first + 3.45) * 1e-6
+      tran 50n $&span
+
+      * Sample u1 and the virtual-ground common mode in phi1
+      let u = v(u1p) - v(u1n)
+      let vgcm = (v(xint1.vgp) + v(xint1.vgn)) / 2
+      let at0 = (first + 0.4) * 1e-6
+      let at1 = (first + 1.4) * 1e-6
+      let at2 = (first + 2.4) * 1e-6
+      let at3 = (first + 3.4) * 1e-6
+      meas tran u0 find u at=$&at0
+      meas tran u1 find u at=$&at1
+      meas tran u2 find u at=$&at2
+      meas tran u3 find u at=$&at3
+      meas tran cm0 find vgcm at=$&at0
+      meas tran cm1 find vgcm at=$&at1
+      meas tran cm2 find vgcm at=$&at2
+    
+      * Read the sampled junction voltages as rp opens
+      let late = (first + 1) * 1e-6
+      meas tran vbe_a find v(xint1.xdac.lefta) when v(rp)=$&threshold fall=1 td=$&late
+      meas tran vbe_b find v(xint1.xdac.leftb) when v(rp)=$&threshold fall=1 td=$&late
+      meas tran vbe_c find v(xint1.xdac.leftc) when v(rp)=$&threshold fall=1 td=$&late
+      meas tran dc_width trig v(dc) val=$&threshold rise=1 td=$&late targ v(dc) val=$&threshold fall=1 td=$&late
+
+      * Separate DAC and input steps
+      let dac_step = (u2 - 2 * u1 + u0) / 2
+      let input_step = u3 - u2 - u1 + u0
+      let vref = vin_known * dac_step / input_step
+      let cm_step_a = abs(cm1 - cm0) * 1e3
+      let cm_step_b = abs(cm2 - cm1) * 1e3
+      compose cm_steps values $&cm_step_a $&cm_step_b
+      let cm_step = vecmax(cm_steps)
+      let dvbe = vbe_a - vbe_b
+      let t_now = dc_width * 1e9
+      let simulated = v(temperature)[0]
+      echo "code $&chosen at $&simulated C: vref $&vref V, cm step $&cm_step mV, cm $&cm2 V, dvbe $&dvbe V, vbe_c $&vbe_c V, t $&t_now ns"
+      if cm_step > 1
+        echo "common mode moved $&cm_step mV in a measured cycle at $celsius C"
+        let failed = 1
+      end
+      if calibration = 0
+        set cold_values = ( $cold_values $&vref )
+      else
+        set hot_values = ( $hot_values $&vref )
+      end
+      destroy all
+    end
+  end
+
+  * Box method over 125 C
+  if calibration = 0
+    compose vrefs values $cold_values
+  else
+    compose vrefs values $hot_values
+  end
+  let drift = (vecmax(vrefs) - vecmin(vrefs)) / (mean(vrefs) * 125) * 1e6
+  echo "drift with the code calibrated at $end_celsius C: $&drift ppm/C"
+  if drift > worst
+    let worst = drift
+  end
+  let first_code = chosen
+  let calibration = calibration + 1
 end
 
-* Box method over 125 C
-* A temperature whose run failed leaves no value, and then no figure is printed.
-compose vrefs values $values
-if length(vrefs) = 5
-  let drift_ppm_per_c = (vecmax(vrefs) - vecmin(vrefs)) / (mean(vrefs) * 125) * 1e6
-  print drift_ppm_per_c
+* Report the worse of the two calibrations
+if failed
+  echo "drift not measured: a search or a settling check failed"
 else
-  echo "drift not measured: a temperature run failed"
+  let drift_ppm_per_c = worst
+  print drift_ppm_per_c
 end
+rusage totcputime
 .endc
 
 .end
