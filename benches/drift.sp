@@ -82,12 +82,13 @@ XLN u1n vss cap_cmim w=19.95u l=19.95u
 
 * Preset the integrator at its charge balance
 * The virtual-ground common mode is set by the CB charges and settles over ten to twenty cycles
-* from any other start, so it is preset from the supply and temperature. The OTA's
-* common-mode feedback node and the shorted C_IN plates float at DC and are preset as well.
-.param vg_preset=0.665
+* from any other start, so it is preset from the supply and temperature. The OTA's outputs and
+* common-mode feedback node settle as slowly, and the shorted C_IN plates float at DC.
+.param vg_preset=0.667
+.param out_preset={vdd/2}
 .param cmfb_preset={0.711 + 0.6*(vdd-1.2)}
 .csparam supply={vdd}
-.ic v(xint1.vgp)={vg_preset} v(xint1.vgn)={vg_preset} v(u1p)={vdd/2} v(u1n)={vdd/2}
+.ic v(xint1.vgp)={vg_preset} v(xint1.vgn)={vg_preset} v(u1p)={out_preset} v(u1n)={out_preset}
 + v(xint1.cinp)={vdd/2} v(xint1.cinn)={vdd/2} v(xint1.xota.cmfb)={cmfb_preset}
 
 * Start the operating point from the idle phi_dc latch
@@ -112,6 +113,8 @@ let first_code = -1
 let worst = 0
 let failed = 0
 let calibration = 0
+let passes = 0
+let settled = 0
 set cold_values = ( )
 set hot_values = ( )
 
@@ -194,32 +197,61 @@ foreach end_celsius -40 85
     set hot_values = ( $cold_values )
   else
     foreach celsius -40 27 85
-      let vg_preset = 0.665 + 0.85 * (supply - 1.2) + 1.5e-3 * ($celsius - 27)
-      alterparam vg_preset = $&vg_preset
-      alterparam code = $&chosen
-      alterparam osc_on = 0
-      reset
-      option temp=$celsius
-      save v(temperature) v(u1p) v(u1n) v(xint1.vgp) v(xint1.vgn) v(rp) v(dc)
-      + v(xint1.xdac.lefta) v(xint1.xdac.leftb) v(xint1.xdac.leftc)
-      let span = (first + 3.45) * 1e-6
-      tran 50n $&span
 
-      * Sample u1 and the virtual-ground common mode in phi1
-      let u = v(u1p) - v(u1n)
-      let vgcm = (v(xint1.vgp) + v(xint1.vgn)) / 2
-      let at0 = (first + 0.4) * 1e-6
-      let at1 = (first + 1.4) * 1e-6
-      let at2 = (first + 2.4) * 1e-6
-      let at3 = (first + 3.4) * 1e-6
-      meas tran u0 find u at=$&at0
-      meas tran u1 find u at=$&at1
-      meas tran u2 find u at=$&at2
-      meas tran u3 find u at=$&at3
-      meas tran cm0 find vgcm at=$&at0
-      meas tran cm1 find vgcm at=$&at1
-      meas tran cm2 find vgcm at=$&at2
-    
+      * Run once more from the run's own state if the common mode still moves
+      let vg_preset = 0.667 + 0.97 * (supply - 1.2) + 1.5e-3 * ($celsius - 27)
+      alterparam vg_preset = $&vg_preset
+      let out_preset = supply / 2
+      alterparam out_preset = $&out_preset
+      let cmfb_preset = 0.711 + 0.6 * (supply - 1.2)
+      alterparam cmfb_preset = $&cmfb_preset
+      let passes = 0
+      let settled = 0
+      while passes < 2
+        alterparam code = $&chosen
+        alterparam osc_on = 0
+        reset
+        option temp=$celsius
+        save v(temperature) v(u1p) v(u1n) v(xint1.vgp) v(xint1.vgn) v(rp) v(dc) v(xint1.xota.cmfb)
+        + v(xint1.xdac.lefta) v(xint1.xdac.leftb) v(xint1.xdac.leftc)
+        let span = (first + 3.45) * 1e-6
+        tran 50n $&span
+
+        * Sample u1 and the virtual-ground common mode in phi1
+        let u = v(u1p) - v(u1n)
+        let vgcm = (v(xint1.vgp) + v(xint1.vgn)) / 2
+        let at0 = (first + 0.4) * 1e-6
+        let at1 = (first + 1.4) * 1e-6
+        let at2 = (first + 2.4) * 1e-6
+        let at3 = (first + 3.4) * 1e-6
+        meas tran u0 find u at=$&at0
+        meas tran u1 find u at=$&at1
+        meas tran u2 find u at=$&at2
+        meas tran u3 find u at=$&at3
+        meas tran cm0 find vgcm at=$&at0
+        meas tran cm1 find vgcm at=$&at1
+        meas tran cm2 find vgcm at=$&at2
+        let cm_step_a = abs(cm1 - cm0) * 1e3
+        let cm_step_b = abs(cm2 - cm1) * 1e3
+        compose cm_steps values $&cm_step_a $&cm_step_b
+        let cm_step = vecmax(cm_steps)
+        if cm_step <= 1
+          let settled = 1
+          let passes = 2
+        else
+          let before = (first + 2) * 1e-6 - 10e-9
+          let ocm = (v(u1p) + v(u1n)) / 2
+          meas tran vg_end find vgcm at=$&before
+          meas tran out_end find ocm at=$&before
+          meas tran cmfb_end find v(xint1.xota.cmfb) at=$&before
+          echo "common mode moved $&cm_step mV in a cycle at $celsius C, presetting again"
+          alterparam vg_preset = $&vg_end
+          alterparam out_preset = $&out_end
+          alterparam cmfb_preset = $&cmfb_end
+          let passes = passes + 1
+        end
+      end
+
       * Read the sampled junction voltages as rp opens
       let late = (first + 1) * 1e-6
       meas tran vbe_a find v(xint1.xdac.lefta) when v(rp)=$&threshold fall=1 td=$&late
@@ -231,15 +263,11 @@ foreach end_celsius -40 85
       let dac_step = (u2 - 2 * u1 + u0) / 2
       let input_step = u3 - u2 - u1 + u0
       let vref = vin_known * dac_step / input_step
-      let cm_step_a = abs(cm1 - cm0) * 1e3
-      let cm_step_b = abs(cm2 - cm1) * 1e3
-      compose cm_steps values $&cm_step_a $&cm_step_b
-      let cm_step = vecmax(cm_steps)
       let dvbe = vbe_a - vbe_b
       let t_now = dc_width * 1e9
       let simulated = v(temperature)[0]
       echo "code $&chosen at $&simulated C: vref $&vref V, cm step $&cm_step mV, cm $&cm2 V, dvbe $&dvbe V, vbe_c $&vbe_c V, t $&t_now ns"
-      if cm_step > 1
+      if settled = 0
         echo "common mode moved $&cm_step mV in a measured cycle at $celsius C"
         let failed = 1
       end

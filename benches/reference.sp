@@ -82,12 +82,13 @@ XLN u1n vss cap_cmim w=19.95u l=19.95u
 
 * Preset the integrator at its charge balance
 * The virtual-ground common mode is set by the CB charges and settles over ten to twenty cycles
-* from any other start, so it is preset from the supply and temperature. The OTA's
-* common-mode feedback node and the shorted C_IN plates float at DC and are preset as well.
-.param vg_preset=0.665
+* from any other start, so it is preset from the supply and temperature. The OTA's outputs and
+* common-mode feedback node settle as slowly, and the shorted C_IN plates float at DC.
+.param vg_preset=0.667
+.param out_preset={vdd/2}
 .param cmfb_preset={0.711 + 0.6*(vdd-1.2)}
 .csparam supply={vdd}
-.ic v(xint1.vgp)={vg_preset} v(xint1.vgn)={vg_preset} v(u1p)={vdd/2} v(u1n)={vdd/2}
+.ic v(xint1.vgp)={vg_preset} v(xint1.vgn)={vg_preset} v(u1p)={out_preset} v(u1n)={out_preset}
 + v(xint1.cinp)={vdd/2} v(xint1.cinn)={vdd/2} v(xint1.xota.cmfb)={cmfb_preset}
 
 * Start the operating point from the idle phi_dc latch
@@ -109,6 +110,8 @@ set num_threads=1
 let target = 320
 let window = 64e-6
 let chosen = trim_code
+let passes = 0
+let settled = 0
 
 * Search the code as the controller does
 * Six successive-approximation steps from the top bit keep a bit when the count reaches the
@@ -120,11 +123,16 @@ if chosen < 0
   let count_high = 0
   let step = 0
   let failed = 0
+  let scale = 0
   while step < 7
     alterparam code = $&trial
     alterparam osc_on = 1
     reset
-    let span = 30e-9 + 3.3 * (50e-9 + 6.5e-9 * trial)
+    if scale > 0
+      let span = 20e-9 + 3.25 * scale * (8 + trial)
+    else
+      let span = 30e-9 + 3.3 * (50e-9 + 6.5e-9 * trial)
+    end
     save v(tick) v(temperature)
     tran 50n $&span
     let edge_one = -1
@@ -139,6 +147,9 @@ if chosen < 0
     end
     let count = floor(window / half_period)
     echo "search step $&step code $&trial t $&half_period count $&count"
+    if scale = 0
+      let scale = 1.1 * half_period / (8 + trial)
+    end
     if step < 6
       if count >= target
         let kept = trial
@@ -186,36 +197,61 @@ if chosen >= 0
     tran 1n 2n
   end
   let celsius = v(temperature)[0]
-  let vg_preset = 0.665 + 0.85 * (supply - 1.2) + 1.5e-3 * (celsius - 27)
+  let vg_preset = 0.667 + 0.97 * (supply - 1.2) + 1.5e-3 * (celsius - 27)
   echo "preset at $&celsius C: $&vg_preset V"
   alterparam vg_preset = $&vg_preset
 end
 
 * Measure at the chosen code in conversion mode
+* A run whose common mode still moves more than 1 mV a cycle is run once more, preset from its own
+* state at the end of the last phi2 before the input cycle.
 if chosen >= 0
   let trim_code = chosen
-  alterparam code = $&chosen
-  alterparam osc_on = 0
-  reset
-  save v(temperature) v(u1p) v(u1n) v(xint1.vgp) v(xint1.vgn) v(avdd) v(xint1.xota.tail) v(dc) v(pre_b)
-  + v(xint1.xdac.lefta) v(xint1.xdac.leftb) v(xint1.xdac.leftc) v(xint1.xdac.leftz)
-  let span = (first + 3.45) * 1e-6
-  tran 50n $&span
+  while passes < 2
+    alterparam code = $&chosen
+    alterparam osc_on = 0
+    reset
+    save v(temperature) v(u1p) v(u1n) v(xint1.vgp) v(xint1.vgn) v(avdd) v(xint1.xota.tail) v(dc) v(pre_b)
+    + v(xint1.xota.cmfb) v(xint1.xdac.lefta) v(xint1.xdac.leftb) v(xint1.xdac.leftc) v(xint1.xdac.leftz)
+    let span = (first + 3.45) * 1e-6
+    tran 50n $&span
 
-  * Sample u1 and the virtual-ground common mode in phi1
-  let u = v(u1p) - v(u1n)
-  let vgcm = (v(xint1.vgp) + v(xint1.vgn)) / 2
-  let at0 = (first + 0.4) * 1e-6
-  let at1 = (first + 1.4) * 1e-6
-  let at2 = (first + 2.4) * 1e-6
-  let at3 = (first + 3.4) * 1e-6
-  meas tran u0 find u at=$&at0
-  meas tran u1 find u at=$&at1
-  meas tran u2 find u at=$&at2
-  meas tran u3 find u at=$&at3
-  meas tran cm0 find vgcm at=$&at0
-  meas tran cm1 find vgcm at=$&at1
-  meas tran cm2 find vgcm at=$&at2
+    * Sample u1 and the virtual-ground common mode in phi1
+    let u = v(u1p) - v(u1n)
+    let vgcm = (v(xint1.vgp) + v(xint1.vgn)) / 2
+    let at0 = (first + 0.4) * 1e-6
+    let at1 = (first + 1.4) * 1e-6
+    let at2 = (first + 2.4) * 1e-6
+    let at3 = (first + 3.4) * 1e-6
+    meas tran u0 find u at=$&at0
+    meas tran u1 find u at=$&at1
+    meas tran u2 find u at=$&at2
+    meas tran u3 find u at=$&at3
+    meas tran cm0 find vgcm at=$&at0
+    meas tran cm1 find vgcm at=$&at1
+    meas tran cm2 find vgcm at=$&at2
+
+    * Check the common mode over the cycles before the input
+    let cm_step_a = abs(cm1 - cm0) * 1e3
+    let cm_step_b = abs(cm2 - cm1) * 1e3
+    compose cm_steps values $&cm_step_a $&cm_step_b
+    let cm_step_mv = vecmax(cm_steps)
+    if cm_step_mv <= 1
+      let settled = 1
+      let passes = 2
+    else
+      let before = (first + 2) * 1e-6 - 10e-9
+      let ocm = (v(u1p) + v(u1n)) / 2
+      meas tran vg_end find vgcm at=$&before
+      meas tran out_end find ocm at=$&before
+      meas tran cmfb_end find v(xint1.xota.cmfb) at=$&before
+      echo "common mode moved $&cm_step_mv mV in a cycle, presetting again"
+      alterparam vg_preset = $&vg_end
+      alterparam out_preset = $&out_end
+      alterparam cmfb_preset = $&cmfb_end
+      let passes = passes + 1
+    end
+  end
 
   * Separate DAC and input steps
   let step_high = u1 - u0
@@ -224,15 +260,10 @@ if chosen >= 0
   let dac_step = (step_low - step_high) / 2
   let input_step = step_input - step_high
   print dac_step input_step
-
-  * Check the common mode over the measured cycles
-  let cm_step_a = abs(cm1 - cm0) * 1e3
-  let cm_step_b = abs(cm2 - cm1) * 1e3
-  compose cm_steps values $&cm_step_a $&cm_step_b
-  let cm_step_mv = vecmax(cm_steps)
   let vg_cm_v = cm2
-  print vg_cm_v cm_step_mv
-  if cm_step_mv <= 1
+  print vg_cm_v
+  print cm_step_mv
+  if settled
     let vref_v = vin_known * dac_step / input_step
     print vref_v
   else

@@ -73,8 +73,33 @@ Precharge 13 mV short at slow
 
 Operating point failed in 29 of 30 mismatch samples at slow
   Floating nodes left the operating point without a solution, and the one sample that ran read the
-  input charge 7% low. rshunt=1e10 in the reference and drift decks cures both, but it may hide a
-  floating node in OTA1's common-mode feedback or in the phase timing; this is open.
+  input charge 7% low. rshunt=1e10 cured both but biased Vref_eq by 0.5%, because every internal
+  VBIC node leaked through its shunt. The emitters are now tied to their plates outside phi_dc,
+  the decks preset the nodes that float at DC (virtual grounds, OTA1 outputs and common-mode
+  feedback node, C_IN plates) with .ic, and no deck uses rshunt.
+
+Operating point ended in NaN at slow and -40 C
+  Without rshunt the operating point of the reference deck failed at slow and -40 C after gmin and
+  source stepping, and the message named an A device. The DAC core and INT1 alone converged, and so
+  did the delay and phase generators each alone; only their loop through tick failed. A .nodeset
+  of tick, done_a, done_b and dc at the idle state lets gmin stepping converge, in about 3 s
+  instead of 15 s at typical.
+
+Operating point slow with every floating node preset
+  Presetting OTA1's outputs and common-mode feedback node with .ic made the operating point need
+  source stepping (about 15 s a run at typical against 4 s with the virtual grounds alone). The
+  .nodeset above cures it with every preset kept.
+
+Search cleared every bit
+  The reference deck's search dropped the window count before it judged the bit (the count lived in
+  the transient's plot, which was destroyed first), so every step cleared its bit. The plot is now
+  destroyed only after the step's decision.
+
+Input cycle moves the common mode by 4.6 mV
+  At typical the virtual-ground common mode moved by 0.3 to 0.7 mV in each cycle without input and
+  by 4.6 mV across the cycle that integrates the known input. That step follows from the input
+  charge itself and comes after the cycle is integrated, so the settling figure (cm_step_mv) is
+  taken over the cycles before it.
 
 Drift of 98 ppm/C at slow
   Vref_eq falls from 1.1791 V at -40 C to 1.1647 V at 85 C. The input-path step, which is
@@ -116,10 +141,10 @@ Integration
 -----------
 
 Floating emitter nodes of the DAC core
-  Outside phi_dc the emitter nodes of the 264 npn13G2 devices float. With every device its own
-  instance, the whole converter then advanced about 1 us in 22 CPU minutes. Tying the emitter
-  nodes outside phi_dc sped it up about tenfold in scratch runs, but those runs stopped later with a
-  time step too small. Open.
+  Outside phi_dc the emitter nodes of the 264 npn13G2 devices floated. With every device its own
+  instance, the whole converter then advanced about 1 us in 22 CPU minutes. Each emitter node is
+  now tied to its own left plate by a PMOS on dc, so VBE is zero outside phi_dc. The reference deck
+  runs without rshunt at typical with it; the whole converter has not been run again.
 
 XSPICE slows the whole transient
   Any XSPICE instance, even one bridge on a separate source, makes ngspice take about four times as
