@@ -28,6 +28,9 @@ LOAD_SETTLED_US = 9.0
 SEARCH_DONE_US = 500.0
 OVERRIDE_SEGMENT_US = 10.0
 
+# A 5 ns step limit moves t by 0.2 ns at most against 2 ns, a third of one search count.
+STEP_LIMIT = "5n"
+
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
 
 
@@ -131,10 +134,9 @@ def deck(point, title, sources, measures, stop_us, controller=CONTROLLER):
     lines += [f"Cload_{net} {net} 0 {load}p" for net, load in LOADS.items()]
     lines += [
         "",
-        "* Limit the step to 2 ns: longer steps move the comparator trip by several ns.",
-        ".option method=gear reltol=1e-4",
-        f".tran 1n {stop_us}u 0 2n",
-        ".save v(dc) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal_done) v(cal_error)",
+        ".option method=trap xmu=0.4 reltol=1e-4 chgtol=1e-16",
+        f".tran 1n {stop_us}u 0 {STEP_LIMIT}",
+        ".save v(dc) v(tick) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal_done) v(cal_error)",
     ]
     lines += measures
     lines += [".end", ""]
@@ -172,7 +174,7 @@ def run_deck(text, folder, name, timeout=6 * 3600):
     checked = re.sub(r"Error: time reversal \([-+0-9.eE>]+\) in Icarus Shim VPI!", "", log)
 
     # Retry with a shorter step limit: a 'timestep too small' stop depends on the step sequence.
-    for limit, shorter in ((" 0 2n\n", " 0 1.7n\n"), (" 0 1.7n\n", " 0 1.3n\n")):
+    for limit, shorter in ((f" 0 {STEP_LIMIT}\n", " 0 4n\n"), (" 0 4n\n", " 0 3n\n")):
         if re.search(r"Timestep too small", checked, re.I) and limit in text:
             print(f"trim: {name} stopped on a tiny step; rerunning with a {shorter.split()[1]} step limit",
                   flush=True)
@@ -296,7 +298,8 @@ def sweep_deck(point, codes, osc_codes=None):
               f"Xphases dvdd 0 clk bit osc done_a done_b {PHASES} tick golref_phases", "",
               "* switch gate loads"]
     lines += [f"Cload_{net} {net} 0 {load}p" for net, load in LOADS.items()]
-    lines += ["", ".option method=gear reltol=1e-4", f".tran 1n {stop:.3f}u 0 2n", ".save v(dc) i(vavdd) i(vdvdd)",
+    lines += ["", ".option method=trap xmu=0.4 reltol=1e-4 chgtol=1e-16", f".tran 1n {stop:.3f}u 0 {STEP_LIMIT}",
+              ".save v(dc) v(tick) i(vavdd) i(vdvdd)",
               ".meas tran delay_current avg i(vavdd) from=2u to=3u",
               ".meas tran phases_current avg i(vdvdd) from=2u to=3u"]
     names = ["delay_current", "phases_current"]
@@ -307,16 +310,17 @@ def sweep_deck(point, codes, osc_codes=None):
             names += [f"shot{code}_rise", f"shot{code}_fall"]
         else:
             settle = at + 0.3 + 2 * estimated_t_ns(code) * 1.3e-3
+            # In oscillator mode dc follows the clock, so the one-shots are timed at tick
             for edge in ("rise=1", "rise=2", "fall=1", "fall=2"):
                 name = f"osc{code}_{edge.replace('=', '')}"
-                lines += [f".meas tran {name} when v(dc)={half} {edge} td={settle:.3f}u"]
+                lines += [f".meas tran {name} when v(tick)={half} {edge} td={settle:.3f}u"]
                 names.append(name)
     lines += [".end", ""]
     return "\n".join(lines), names
 
 
 def half_periods(values, code):
-    """High and low times of dc over one oscillator period, in ns."""
+    """High and low times of tick over one oscillator period, in ns."""
     first, second = values[f"osc{code}_rise1"], values[f"osc{code}_rise2"]
     falls = [values[f"osc{code}_fall1"], values[f"osc{code}_fall2"]]
     inside = [fall for fall in falls if first < fall < second]
