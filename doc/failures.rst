@@ -43,6 +43,13 @@ Memory offset of about 4 mV
   The latch's precharge kicked the floating nodes of the passive sum. The sum now samples so that the
   hold in phase 2 erases the kick every cycle.
 
+Decision repeated the previous one
+  With the latch clocked from the precharge end and 0.96 mV at its inputs (slow, -40 C, 1.08 V), bit
+  stayed high while the input changed sign every cycle. The set-reset latch loaded oa and ob
+  differently in each of its states, which biased the next decision toward the last. Equal
+  inverters between the StrongARM outputs and the set-reset latch remove the bias, and bit now
+  follows the sign in every cycle.
+
 Benches
 -------
 
@@ -100,8 +107,10 @@ Non-monotonic carry from 31 to 32
   weights. The step from 15 to 16 (9.2 ns) is still uneven.
 
 t 7.5 ns short without a step limit
-  Without a 2 ns step limit, t came out 193.5 ns against 201.0 ns at code 32. Every timing deck
-  now limits the step to 2 ns.
+  Without a 2 ns step limit, t came out 193.5 ns against 201.0 ns at code 32, because the
+  inverter threshold of the first one-shot was crossed between steps. The rebuilt one-shot has a
+  comparator, and a 5 ns limit moves t by at most 0.25 ns against 2 ns, so the trim decks now limit
+  the step to 5 ns.
 
 Dead controller in co-simulation
   ngspice does not expand $ROOT inside an included file, so d_cosim could not open the compiled
@@ -111,6 +120,26 @@ Dead controller in co-simulation
 Co-simulation reported a time reversal
   The Icarus shim prints "Error: time reversal" when ngspice backs up about 1 ps at a clk edge. The
   trim command accepts that one message.
+
+Comparator slow and drifting with the ramp near avdd
+  The first rebuilt one-shot ramped up from 0.6 avdd against a threshold of 0.85 avdd on an NMOS
+  pair with a PMOS mirror. The pair's drains sat within 0.2 V of its sources, so the comparator
+  took 8 ns at -40 C and 14 ns at 85 C, and t at code 32 spanned 4.9% over temperature and 2.9%
+  over supply (typical). Doubling its current made it slower still. The ramp now falls from 0.4
+  avdd toward vss against 0.15 avdd on a PMOS pair, and NMOS switches trim the string. The
+  comparator takes 7.6 to 8.9 ns over temperature, and t spans 2.4% over temperature at typical.
+
+t moves 1.25% over supply
+  At code 32 and typical, t is 201.33 ns at 1.08 V and 198.83 ns at 1.32 V, against the 1% that
+  the design aims at (1.37% at slow). Most of it is the comparator's delay, whose bias current
+  follows avdd. It is not fixed yet.
+
+Frame-like decks still cost 7 to 16 s of CPU a simulated us
+  The rebuilt phase and delay generators with their switch-gate loads take about 1000 time points
+  a simulated us in conversion mode and 2400 in oscillator mode, at 1.7 ms an iteration. Each
+  burst of ordered edges costs 200 to 300 points and each one-shot end about 290, because every
+  gate in a chain switches at its own instant inside the burst. The co-simulated search therefore
+  does not fit 30 CPU minutes. It is not fixed yet.
 
 Integration
 -----------

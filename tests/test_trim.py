@@ -75,3 +75,24 @@ def test_half_periods_without_fall_fail():
     values = {"osc5_rise1": 10.0e-6, "osc5_rise2": 10.4e-6, "osc5_fall1": 9.9e-6, "osc5_fall2": 10.5e-6}
     with pytest.raises(ValueError):
         trim.half_periods(values, 5)
+
+
+POINT = {"name": "typical", "vdd": 1.2, "dvdd": 1.2, "temp": 27.0, "header": None, "netlist": None, "dir": "."}
+
+
+def test_sweep_times_oscillator_at_tick():
+    print("one-shot t at dc, oscillator half periods at tick")
+    text, names = trim.sweep_deck(POINT, [5])
+    shot = [line for line in text.splitlines() if line.startswith(".meas tran shot5_")]
+    osc = [line for line in text.splitlines() if line.startswith(".meas tran osc5_")]
+    assert len(shot) == 2 and all("v(dc)=0.6" in line for line in shot)
+    assert len(osc) == 4 and all("v(tick)=0.6" in line for line in osc)
+    assert "osc5_fall2" in names and "shot5_rise" in names
+
+
+def test_decks_at_signoff_tolerances():
+    print("sweep deck at reltol 1e-4, chgtol 1e-16, trap")
+    text, _ = trim.sweep_deck(POINT, [0])
+    option = next(line for line in text.splitlines() if line.startswith(".option"))
+    assert "method=trap" in option and "reltol=1e-4" in option and "chgtol=1e-16" in option
+    assert "rshunt" not in text and "gear" not in text
