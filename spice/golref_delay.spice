@@ -50,7 +50,7 @@ XCTa step_a ramp_a cap_cmim w=16.33u l=16.33u
 XCFa ramp_a vss cap_cmim w=20u l=20u
 
 * trim string, shorted bits by NMOS
-XRBa ramp_a sa0 vss rppd w=0.5u l=48.4u b=0
+XRBa ramp_a sa0 vss rppd w=0.5u l=60.2u b=0
 XRTa0 sa0 sa1 vss rppd w=0.5u l=9.46u b=0
 XNTa0 sa0 trim_b0 sa1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRTa1 sa1 sa2 vss rppd w=0.5u l=18.92u b=0
@@ -90,7 +90,7 @@ XCTb step_b ramp_b cap_cmim w=16.33u l=16.33u
 XCFb ramp_b vss cap_cmim w=20u l=20u
 
 * trim string, shorted bits by NMOS
-XRBb ramp_b sb0 vss rppd w=0.5u l=48.4u b=0
+XRBb ramp_b sb0 vss rppd w=0.5u l=60.2u b=0
 XRTb0 sb0 sb1 vss rppd w=0.5u l=9.46u b=0
 XNTb0 sb0 trim_b0 sb1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRTb1 sb1 sb2 vss rppd w=0.5u l=18.92u b=0
@@ -108,15 +108,21 @@ XNTb5 sb5 trim_b5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 XNKb ramp_b step_b sense vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * comparator input and output reset between one-shots
-XPRS1 rsx step_a avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPRS2 sense step_b rsx avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPRO1 rox step_a avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPRO2 out step_b rox avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The input is reset to the ramp's starting level, so it adds no charge to the ramp when it
+* is connected. One gate for both one-shots keeps the reset alike for each.
+XNI1 idle step_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNI2 idle step_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPI1 ix step_a avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPI2 idle step_b ix avdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNRS sense idle start vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRO below idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* threshold, 0.15 avdd
-XRH avdd thr vss rppd w=0.5u l=1634u b=0
+* threshold, 0.15 avdd, and the ramp's starting level, 0.4 avdd
+XRH avdd start vss rppd w=0.5u l=1153u b=0
+XRM start thr vss rppd w=0.5u l=480.5u b=0
 XRL thr vss vss rppd w=0.5u l=288u b=0
 XCH thr vss cap_cmim w=8.16u l=8.16u
+XCS start vss cap_cmim w=8.16u l=8.16u
 
 * comparator bias, about 4 uA
 XPBI bias bias avdd avdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
