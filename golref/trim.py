@@ -329,10 +329,15 @@ def half_periods(values, code):
     return (inside[0] - first) * 1e9, (second - inside[0]) * 1e9
 
 
-def sweep(point, folder, codes):
-    """Rows of code, one-shot t, high time, low time and half period minus t, in ns."""
-    text, names = sweep_deck(point, codes)
-    print(f"trim: sweep of {len(codes)} codes at {point['name']}", flush=True)
+def sweep(point, folder, codes, osc_codes=None):
+    """Rows of code, one-shot t, high time, low time and half period minus t, in ns.
+
+    Codes outside osc_codes (default: every code) get None for the oscillator columns.
+    """
+    osc_codes = list(codes) if osc_codes is None else list(osc_codes)
+    text, names = sweep_deck(point, codes, osc_codes)
+    print(f"trim: sweep of {len(codes)} codes, {len(osc_codes)} in oscillator mode, at {point['name']}",
+          flush=True)
     log = run_deck(text, folder, "sweep")
     values = parse_measures(log, names)
     print(f"trim: one-shot mode supply currents, avdd {-values['delay_current'] * 1e6:.2f} uA, "
@@ -340,6 +345,9 @@ def sweep(point, folder, codes):
     rows = []
     for code in codes:
         t_ns = pulse_width_ns(values[f"shot{code}_rise"], values[f"shot{code}_fall"])
+        if code not in osc_codes:
+            rows.append((code, t_ns, None, None, None))
+            continue
         high, low = half_periods(values, code)
         rows.append((code, t_ns, high, low, (high + low) / 2 - t_ns))
     return rows
@@ -350,18 +358,21 @@ def main():
     folder = Path(point["dir"])
     start = time.time()
 
-    # sweep [FIRST LAST [STEP]]: the code sweep of both modes, printed as a table
+    # sweep [FIRST LAST [STEP [OSC...]]]: the code sweep, printed as a table; codes after STEP
+    # limit the oscillator mode to those codes
     if sys.argv[1:2] == ["sweep"]:
         bounds = [int(value) for value in sys.argv[2:5]] or [0, 63]
         first, last, step = (bounds + [1])[:3]
+        codes = list(range(first, last + 1, step))
+        osc_codes = [int(value) for value in sys.argv[5:]] or None
         try:
-            rows = sweep(point, folder / f"sweep_{first}_{last}", list(range(first, last + 1, step)))
+            rows = sweep(point, folder / f"sweep_{first}_{last}", codes, osc_codes)
         except (spice.SimulationError, ValueError) as problem:
             print(f"trim: failed: {problem}", file=sys.stderr)
             return 1
         print("code t_ns high_ns low_ns half_period_minus_t_ns")
         for row in rows:
-            print(f"{row[0]} {row[1]:.3f} {row[2]:.3f} {row[3]:.3f} {row[4]:.3f}")
+            print(" ".join([str(row[0])] + ["-" if value is None else f"{value:.3f}" for value in row[1:]]))
         return 0
     try:
         check_controller()

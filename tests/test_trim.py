@@ -96,3 +96,11 @@ def test_decks_at_signoff_tolerances():
     option = next(line for line in text.splitlines() if line.startswith(".option"))
     assert "method=trap" in option and "reltol=1e-4" in option and "chgtol=1e-16" in option
     assert "rshunt" not in text and "gear" not in text
+
+
+def test_sweep_limits_oscillator_codes():
+    print("codes 0 to 3 as one-shots, only code 2 in oscillator mode")
+    text, names = trim.sweep_deck(POINT, [0, 1, 2, 3], [2])
+    assert [name for name in names if name.startswith("osc")] == ["osc2_rise1", "osc2_rise2", "osc2_fall1",
+                                                                   "osc2_fall2"]
+    assert sum(name.startswith("shot") for name in names) == 8
