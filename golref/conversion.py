@@ -13,7 +13,9 @@ from golref import decode, oscillator, replay, spice, waveform
 
 VIN = 0.6
 CYCLE = 1e-6
-RELEASE = 5e-6
+# Release 20 us after power-up, so that the virtual-ground common mode has settled before the
+# first frame, as it has after calibration.
+RELEASE = 20e-6
 RESET_CYCLES = 2
 FRAME_CYCLES = 256
 RELTOL = 1e-4
@@ -153,14 +155,16 @@ def converter_deck(title, comment, changes, vectors, stop_ns, vin=VIN, reltol=RE
 .include $ROOT/spice/golref_logic.spice
 .include $PDK_STDCELL
 
-* supplies through their wiring resistance
-Vavdd avdd_src 0 {{vdd}}
+* supplies ramped from 0 V through their wiring resistance
+* The converter powers up in the run, because its operating point at full supply, with every
+* latch and floating switched-capacitor node undecided, found no solution at slow.
+Vavdd avdd_src 0 pwl(0 0 1u {{vdd}})
 Ravdd avdd_src avdd 1
-Vdvdd dvdd_src 0 {{dvdd}}
+Vdvdd dvdd_src 0 pwl(0 0 1u {{dvdd}})
 Rdvdd dvdd_src dvdd 1
 
 * differential input about avdd/2, 1 kohm sources
-Vcm_in cm_src 0 {{vdd/2}}
+Vcm_in cm_src 0 pwl(0 0 1u {{vdd/2}})
 Vdiff_p inp_src cm_src {vin / 2}
 Vdiff_n cm_src inn_src {vin / 2}
 Rinp inp_src vinp 1k
@@ -182,7 +186,7 @@ Xcore avdd dvdd 0 vinp vinn ibias clk bit tick trim0 trim1 trim2 trim3 trim4 tri
 + golref_core
 
 * next stage on the outputs, on a supply of its own
-Vload load_vdd 0 {{dvdd}}
+Vload load_vdd 0 pwl(0 0 1u {{dvdd}})
 Xbit_load bit_buf bit load_vdd 0 sg13g2_inv_1
 Xframe_load frame_buf frame load_vdd 0 sg13g2_inv_1
 
