@@ -196,3 +196,14 @@ Load inverters fought the converter
   and every deck that the commands write, and fails when a kit cell's output shares its net with
   another driver or a kit cell's input is undriven. The first cut's start-up bench is kept as a
   case that must fail.
+
+Controller
+----------
+
+Calibration failed at typical with t(32) at 200.38 ns
+  One window counts about 319.4 one-shot ends at 200.38 ns, so it reads 320 or 319 depending on
+  the oscillator's phase. The search kept code 32 on a count of 320, the seventh window counted it
+  again at 319, and the bracket check, which wanted at least 320, raised cal_error and retried into
+  the same result. The check now allows one count either side of the target. The distances that
+  choose between codes k and k+1 are clamped at zero, because an unsigned difference wrapped and
+  chose code 33.

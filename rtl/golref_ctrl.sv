@@ -82,10 +82,15 @@ module golref_ctrl #(
     assign in_range = count >= COUNT_MIN && count <= COUNT_MAX;
     assign keep_bit = count >= TARGET;
 
-    // Compare distances in t rather than in counts, since t is proportional to 1/count.
-    assign upper_nearer = (24'(TARGET - count_high) * count_low) <
-                          (24'(count_low - TARGET) * count_high);
-    assign bracketed = count_low >= TARGET && count_high < TARGET;
+    // Compare distances in t rather than in counts, since t is proportional to 1/count. A count on
+    // the far side of the target is at distance zero, and must not wrap.
+    logic [11:0] over_low, under_high;
+    assign over_low = count_low > TARGET ? count_low - TARGET : '0;
+    assign under_high = count_high < TARGET ? TARGET - count_high : '0;
+    assign upper_nearer = (24'(under_high) * count_low) < (24'(over_low) * count_high);
+    // Allow one count either side, because a window counts a free-running oscillator and a code
+    // whose t lies within one count of the target reads either side from one window to the next.
+    assign bracketed = count_low + 12'd1 >= TARGET && count_high <= TARGET;
 
     // Sequence the search and the frames
     always_ff @(posedge clk or negedge reset_n)

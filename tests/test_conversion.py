@@ -25,6 +25,13 @@ def test_search_keeps_the_nearer_lower_code(tmp_path):
     assert code == 30 and visited[0] == 32 and len(visited) == len(set(visited))
 
 
+def test_search_keeps_a_code_within_one_count(tmp_path):
+    print("t(32) = 200.38 ns reads 320 or 319 counts: 32 must be kept without cal_error")
+    table = {32: 200.3802, 33: 205.1644, 34: 210.0082, 36: 219.6946, 40: 239.1022, 48: 277.7201}
+    code, _, visited = conversion.search({}, tmp_path, lambda point, code, folder: table[code])
+    assert code == 32 and visited == [32, 48, 40, 36, 34, 33]
+
+
 def test_search_out_of_range_fails(tmp_path):
     print("a generator that never reaches 200 ns must fail")
     with pytest.raises(conversion.SearchError):
