@@ -127,12 +127,28 @@ Comparator slow and drifting with the ramp near avdd
   took 8 ns at -40 C and 14 ns at 85 C, and t at code 32 spanned 4.9% over temperature and 2.9%
   over supply (typical). Doubling its current made it slower still. The ramp now falls from 0.4
   avdd toward vss against 0.15 avdd on a PMOS pair, and NMOS switches trim the string. The
-  comparator takes 7.6 to 8.9 ns over temperature, and t spans 2.4% over temperature at typical.
+  comparator takes 7.6 to 8.9 ns over temperature, and t spans 2.2% over temperature at typical.
 
-t moves 1.25% over supply
-  At code 32 and typical, t is 201.33 ns at 1.08 V and 198.83 ns at 1.32 V, against the 1% that
-  the design aims at (1.37% at slow). Most of it is the comparator's delay, whose bias current
-  follows avdd. It is not fixed yet.
+One-shot a 1 ns longer than b
+  Without mismatch, one-shot a timed 0.98 ns longer than b in oscillator mode. The comparator's
+  input and output were reset through two series devices whose order favoured one side, and the
+  input was reset to avdd, so it dumped about 25 fC into the ramp at every start. One gate for both
+  one-shots now drives the reset, and the input is reset to 0.4 avdd from the threshold divider.
+  The two one-shots now differ by 0.11 ns.
+
+Idle current of 48 uA
+  Pulling the comparator's output to avdd between one-shots drove it above the tail node, so
+  current ran backward through the threshold-side input device. The reset now holds the second
+  stage's output low instead, and the idle current is 14.3 uA at typical.
+
+t moves 1.1 to 1.3% over supply
+  At code 32 and typical, t is 201.08 ns at 1.08 V and 198.80 ns at 1.32 V, against the 1% that
+  the design aims at (1.25% at slow, 1.13% at fast). Most of it is the comparator's delay, whose
+  bias current follows avdd. It is not fixed yet.
+
+One-shot mismatch of about 1 ns at 3 sigma
+  Six mismatch samples at typical put the difference between the one-shots at 0.35 ns one sigma,
+  against 0.5 ns at 3 sigma that the design aims at. It is not fixed yet.
 
 Frame-like decks still cost 7 to 16 s of CPU a simulated us
   The rebuilt phase and delay generators with their switch-gate loads take about 1000 time points
