@@ -141,6 +141,11 @@ Idle current of 48 uA
   current ran backward through the threshold-side input device. The reset now holds the second
   stage's output low instead, and the idle current is 14.3 uA at typical.
 
+Operating point failed at ss, -40 C and 1.2 V
+  The first rebuilt one-shot (ramp near avdd) gave no operating point with golref_phases at that
+  point, while gmin and source stepping both failed. It converges with the present one-shot, and
+  the cause was not traced.
+
 t moves 1.1 to 1.3% over supply
   At code 32 and typical, t is 201.08 ns at 1.08 V and 198.80 ns at 1.32 V, against the 1% that
   the design aims at (1.25% at slow, 1.13% at fast). Most of it is the comparator's delay, whose

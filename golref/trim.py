@@ -76,7 +76,7 @@ def check_controller():
 
 
 def cell_lines(point):
-    """Leaf cells and the kit standard cells that golref_phases and golref_logic use."""
+    """Leaf cells and the kit standard cells that golref_logic's output buffers use."""
     lines = spice.netlist_lines(point, CELLS)
     text = ""
     if point["netlist"]:

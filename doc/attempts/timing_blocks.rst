@@ -44,6 +44,40 @@ step, so done pulses once per one-shot.
      - 78 MOS
      - 70 MOS, 20 rppd, 8 cap_cmim
 
+Edge order
+----------
+
+The hand deck below at typical and code 32, with clk edges of 2 ns through 1 kohm, gave these
+intervals between 50% crossings (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - ns
+   * - clk rise to p2 fall
+     - 1.42
+   * - p2 fall to p1a rise, rp rise and p1 rise
+     - 0.88, 1.29 and 1.91
+   * - clk rise to pre_b rise (precharge end)
+     - 20.73
+   * - pre_b rise to dc rise
+     - 1.58
+   * - rp fall to dc fall (end of phi_dc)
+     - 1.47
+   * - p1 fall to p2 rise
+     - 1.01
+   * - p2 rise to pre_b fall
+     - 1.07
+   * - oscillator mode, pre_b rise to dc rise
+     - 1.29
+   * - oscillator mode, dc fall to pre_b fall
+     - 2.03
+
+In oscillator mode dc closes at the precharge end and opens with clk fall through the path that
+forces phi_dc to end with phi1, 503.4 ns after clk rise, so it opens about 2 ns before the avdd
+switch closes rather than 10 ns before clk fall.
+
 t at codes 0, 32 and 63
 -----------------------
 
@@ -169,4 +203,42 @@ few to split the spread by device group, and it is not fixed yet.
 Simulation cost
 ---------------
 
-COSTTEXT
+The hand deck of golref_phases and golref_delay with their loads was run at typical with rusage
+(schematic, sign-off tolerances, 5 ns step limit, one core of a loaded machine). In conversion mode
+a cycle takes 1321 time points: 216 at clk rise, 200 at the precharge end, 259 at the end of phi_dc
+and 299 at clk fall, and 104 more where the bench's bit source changed in phi1, which the converter
+does not do. The run averaged 3864 Newton iterations and 8.4 s of CPU a simulated us over 3 us,
+the first of them without a clock. In oscillator mode at code 32 the same deck took about 2300 time
+points, 10 500 iterations and 21 s of CPU a simulated us, at about 290 points for each one-shot end.
+
+The co-simulated search deck (golref_delay, golref_phases, golref_logic with the controller through
+d_cosim, switch-gate loads) was run over its first simulated microseconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Simulated
+     - Time points a us
+     - Iterations a us
+     - CPU s a us
+     - Estimate for the 502 us search
+   * - typical
+     - 40 us
+     - 3941
+     - 16 918
+     - 39.8
+     - 5.5 CPU hours
+   * - slow
+     - 20 us
+     - 3357
+     - 14 285
+     - 39.9
+     - 5.6 CPU hours
+
+The typical run used the version of golref_delay before its comparator reset was shared, which has
+the same devices and edges but two fewer MOS. The search therefore does not fit the 30 CPU minutes
+set for it, by about a factor of 11. Each one-shot end and each burst of phase edges costs 200 to
+300 time points, because every gate of a chain switches at its own instant inside the burst, the
+co-simulation adds time points of its own, and an iteration costs 2.3 to 2.8 ms with about 210 MOS
+and 22 rppd in the deck.
