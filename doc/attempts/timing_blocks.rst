@@ -200,6 +200,58 @@ Over six samples a - b is +0.17 ns on average with a standard deviation of 0.35 
 3 sigma is about 1.0 ns against the 0.5 ns that the design aims at. The samples are too
 few to split the spread by device group, and it is not fixed yet.
 
+Code sweep
+----------
+
+The trim bench's sweep (``python3 -m golref.trim sweep 0 63 1 0 16 31 32 48 63``, typical,
+schematic, 1220 s of CPU time) ran one conversion cycle at every code and the oscillator at six
+codes. t rises monotonically from 42.57 ns at code 0 to 349.80 ns at code 63, 4.88 ns a code on
+average, with single steps from 4.7 to 5.2 ns. The 31-to-32 carry is 4.7 ns. ngspice prints the
+crossing times beyond 10 us with four digits, so later figures are resolved to 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - t (ns)
+     - High time (ns)
+     - Low time (ns)
+     - Half period minus t (ns)
+   * - 0
+     - 42.57
+     - 45.0
+     - 45.0
+     - +2.43
+   * - 16
+     - 122.30
+     - 123.6
+     - 123.7
+     - +1.35
+   * - 31
+     - 195.10
+     - 195.8
+     - 195.9
+     - +0.75
+   * - 32
+     - 199.80
+     - 200.6
+     - 200.6
+     - +0.80
+   * - 48
+     - 277.30
+     - 277.9
+     - 277.9
+     - +0.60
+   * - 63
+     - 349.80
+     - 350.4
+     - 350.5
+     - +0.65
+
+Half the oscillator period runs 0.6 to 0.8 ns longer than t from code 31 up, and 2.4 ns longer at
+code 0, where the comparator has the least time to recover between one-shots. The search therefore
+lands t about 0.8 ns short of the target, which the calibration budget of 4.1 ns must carry.
+
 Simulation cost
 ---------------
 
