@@ -154,7 +154,7 @@ the supply changed at 27 C:
      - 1.13%
 
 The design aims at 2.5% over temperature and 1% over supply. Temperature holds; supply does not,
-because the comparator's bias current follows avdd (doc/failures.rst).
+because the comparator's bias current follows avdd (see Design failures).
 
 One-shot match
 --------------
