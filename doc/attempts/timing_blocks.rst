@@ -252,6 +252,10 @@ Half the oscillator period runs 0.6 to 0.8 ns longer than t from code 31 up, and
 code 0, where the comparator has the least time to recover between one-shots. The search therefore
 lands t about 0.8 ns short of the target, which the calibration budget of 4.1 ns must carry.
 
+At slow (``sweep 24 27 1 25 26`` at 1.08 V and -40 C) t is 193.38, 198.92, 204.73 and 210.32 ns
+at codes 24 to 27, and half the period runs 1.23 ns longer than t at code 25 and 1.21 ns at code 26.
+A search at slow should keep code 25, with t 1.1 ns short of 200 ns.
+
 Simulation cost
 ---------------
 
