@@ -291,10 +291,16 @@ d_cosim, switch-gate loads) was run over its first simulated microseconds:
      - 14 285
      - 39.9
      - 5.6 CPU hours
+   * - fast
+     - 10 us
+     - 2867
+     - 11 911
+     - 29.2
+     - 4.1 CPU hours
 
 The typical run used the version of golref_delay before its comparator reset was shared, which has
 the same devices and edges but two fewer MOS. The search therefore does not fit the 30 CPU minutes
-set for it, by about a factor of 11. Each one-shot end and each burst of phase edges costs 200 to
+set for it, by a factor of 8 to 11. Each one-shot end and each burst of phase edges costs 200 to
 300 time points, because every gate of a chain switches at its own instant inside the burst, the
 co-simulation adds time points of its own, and an iteration costs 2.3 to 2.8 ms with about 210 MOS
 and 22 rppd in the deck.
