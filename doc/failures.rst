@@ -95,6 +95,15 @@ Search cleared every bit
   the transient's plot, which was destroyed first), so every step cleared its bit. The plot is now
   destroyed only after the step's decision.
 
+Common mode still falls 1.5 mV a cycle at slow and -40 C
+  At slow the first measurement, preset from the supply and temperature, moved the virtual-ground
+  common mode by 11 mV in a cycle, mostly because OTA1's common-mode feedback node was preset at
+  0.64 V and settled near 0.53 V. Run again from its own state at the end of the last phi2 before
+  the input cycle, it still fell by 1.1 and 1.5 mV in the two cycles before the input, so vref_v is
+  not printed at slow. Vref_eq read 1.18153 V in the first run and 1.18149 V in the second, so the
+  motion itself moves Vref_eq by less than 0.01%. The slow mode behind the fall is not found yet.
+  Open.
+
 Input cycle moves the common mode by 4.6 mV
   At typical the virtual-ground common mode moved by 0.3 to 0.7 mV in each cycle without input and
   by 4.6 mV across the cycle that integrates the known input. That step follows from the input

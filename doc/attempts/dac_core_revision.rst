@@ -1,0 +1,84 @@
+Revised DAC core and reference decks
+====================================
+
+The DAC core now holds one npn13G2 instance for every matched device: 16 A devices of Nx = 1,
+80 B devices of Nx = 3 (240 emitter units, so the emitter area ratio stays 15) and 8 C devices of
+Nx = 1. The dummy ring is left to the layout, because shorted dummies carry no current and are
+dropped by LVS. Each of C_REF1, C_REF2 and C_IN, and C_INT1 in INT1, is one cap_cmim instance of
+the array's whole area. The kit scales the capacitor mismatch as 1%/sqrt(area) per instance, so
+one instance has the statistics of its unit array, and its side is chosen so that area and sidewall
+together give the capacitance of the 0.1 pF units at typical.
+
+Each emitter node is tied to its own left plate by a minimum PMOS driven by dc. Outside phi_dc
+the junction then sees zero volts and no emitter node floats. The tie overlaps the emitter switch
+for a moment at each edge of dc, which costs nothing: at the start of phi_dc the CB discharge
+forgets its starting voltage, and at the end rp has already opened, so the sampled charge on the
+right plate is fixed.
+
+Device count
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - npn13G2
+     - MOS
+     - cap_cmim
+     - rppd
+   * - golref_dac_core, revised
+     - 104
+     - 29
+     - 6
+     - 0
+   * - golref_dac_core, first cut
+     - 336 (72 dummies)
+     - 26
+     - 162
+     - 0
+   * - golref_int1 with its leaves, revised
+     - 104
+     - 85
+     - 22
+     - 2
+
+B as 80 or 48 devices
+---------------------
+
+B stays at 80 devices of Nx = 3. With the kit's 10% area sigma for every instance, sigma(dVBE)
+is VT times the root sum of 10%/sqrt(16) and 10%/sqrt(80), 0.55 mV at -40 C, and times
+C_REF1/C_IN it is about 0.38% of Vref_eq. The C devices add about 0.07%. That is a sigma/mean
+near 0.0038. With 48 devices of Nx = 5 the B term grows to 1.44% and the estimate to about 0.0041,
+above the 0.004 that a 20% margin against the 0.005 limit allows. This is an estimate from the
+model cards. The spread row (30 samples at slow) has not been run on the revised core.
+
+How the decks measure
+---------------------
+
+Both decks find their own trim code first, in the same ngspice run, so that a mismatch sample keeps
+its draw. Each search step is a short oscillator-mode transient (osc high, clk held high after its
+first rise so that the avdd switch stays open) of the deck's own delay and phase generators. The
+deck times one full oscillator period from the second to the third rising edge of tick, takes t as
+half of it and counts floor(64 us / t). The decision rule is that of golref_ctrl: six steps from
+the top bit keep a bit when the count is at least 320, and a seventh window keeps the nearer of
+codes k and k+1, comparing distances in t.
+
+The measurement then runs in conversion mode from a preset state: the virtual grounds at their
+charge-balance common mode (a function of supply and temperature), OTA1's outputs at avdd/2 and
+its common-mode feedback node near its settled value. No clr is applied, so no measured cycle
+follows a clr release. Cycles 0 and 1 settle. Cycle 2 carries the bit high, cycle 3 the bit low and
+cycle 4 the bit high with the known input (0.5 V), so cycles 2 and 4 have the same history. u1 is
+sampled in phi1 of each cycle, and Vref_eq is half the difference of the two DAC steps against the
+input step. The common mode of the virtual grounds is sampled at the same instants. If it moves by
+more than 1 mV in a cycle before the input cycle, the run is repeated once from the state it
+reached at the end of the last phi2 before the input cycle. vref_v is printed only when the
+common mode has settled.
+
+The drift deck calibrates at -40 C and at 85 C, holds each code over -40, 27 and 85 C and prints
+the worse of the two box-method figures. A code found at both ends is measured once.
+
+Results
+-------
+
+Figures are from the schematic, nominal (no mismatch), with the signoff command's corner
+settings (``signoff sim signoff/golref.toml reference --corner CORNER --samples 0``).
