@@ -86,7 +86,7 @@ XLN u1n vss cap_cmim w=19.95u l=19.95u
 * common-mode feedback node settle as slowly, and the shorted C_IN plates float at DC.
 .param vg_preset=0.667
 .param out_preset={vdd/2}
-.param cmfb_preset={0.711 + 0.6*(vdd-1.2)}
+.param cmfb_preset={0.711 + 1.5*(vdd-1.2)}
 .csparam supply={vdd}
 .ic v(xint1.vgp)={vg_preset} v(xint1.vgn)={vg_preset} v(u1p)={out_preset} v(u1n)={out_preset}
 + v(xint1.cinp)={vdd/2} v(xint1.cinn)={vdd/2} v(xint1.xota.cmfb)={cmfb_preset}
@@ -203,7 +203,7 @@ foreach end_celsius -40 85
       alterparam vg_preset = $&vg_preset
       let out_preset = supply / 2
       alterparam out_preset = $&out_preset
-      let cmfb_preset = 0.711 + 0.6 * (supply - 1.2)
+      let cmfb_preset = 0.711 + 1.5 * (supply - 1.2)
       alterparam cmfb_preset = $&cmfb_preset
       let passes = 0
       let settled = 0

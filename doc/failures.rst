@@ -104,6 +104,13 @@ Common mode still falls 1.5 mV a cycle at slow and -40 C
   motion itself moves Vref_eq by less than 0.01%. The slow mode behind the fall is not found yet.
   Open.
 
+Virtual-ground common mode runs away at slow and 27 C
+  The drift deck at slow (1.08 V) and 27 C found the virtual-ground common mode near 0.76 V and
+  still moving by 37 mV a cycle from the preset and by 28 mV a cycle after the second preset, so
+  OTA1 does not hold its inputs there. This is the loss of OTA1's tail headroom at 1.08 V from room
+  temperature up. The drift at slow cannot be measured until OTA1 keeps its tail or the common
+  mode is held by the design. Open.
+
 Input cycle moves the common mode by 4.6 mV
   At typical the virtual-ground common mode moved by 0.3 to 0.7 mV in each cycle without input and
   by 4.6 mV across the cycle that integrates the known input. That step follows from the input
