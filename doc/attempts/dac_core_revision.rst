@@ -82,3 +82,95 @@ Results
 
 Figures are from the schematic, nominal (no mismatch), with the signoff command's corner
 settings (``signoff sim signoff/golref.toml reference --corner CORNER --samples 0``).
+
+.. list-table:: Reference deck on the revised DAC core (schematic, nominal)
+   :header-rows: 1
+
+   * - Corner
+     - trim_code
+     - t_ns
+     - vref_v
+     - cm_step_mv
+     - Common mode (V)
+     - tail_vds_min_v
+     - precharge_min_v
+     - CPU
+   * - typical
+     - 31
+     - 196.43
+     - 1.17334
+     - 0.61
+     - 0.667
+     - 0.142
+     - 1.1932
+     - 11 min 42 s
+   * - slow
+     - 21
+     - 196.88
+     - not printed (1.18149 from the steps)
+     - 1.53
+     - 0.444
+     - 0.166
+     - 1.0770
+     - 20 min 26 s
+   * - fast
+     - 41
+     - 198.45
+     - not printed (1.14322 from the steps)
+     - 1.81
+     - 0.865
+     - 0.133
+     - 1.3157
+     - 15 min 30 s
+
+The typical row comes from the first version of the deck, which preset every floating node with
+.ic but had no .nodeset, so each of its eight operating points needed source stepping (about 15 s
+each). Its measurement settled in one pass. The slow and fast rows come from the deck with the
+.nodeset and the second pass, with OTA1's feedback node preset at 0.711 + 0.6 (vdd - 1.2) V. Both
+needed the second pass (11 mV and 23 mV in the first) and still moved by more than 1 mV a cycle,
+so neither prints vref_v. The search found the same codes in oscillator mode as the phi_dc width
+in conversion mode confirms: the search's t at the kept code was 196.83 ns at typical, 197.25 ns at
+slow and within 0.5 ns of the conversion-mode width at every corner.
+
+The CPU time is far above the one-minute target for a mismatch sample. Each of the seven search
+transients (0.4 to 0.9 us of oscillator mode) takes about a minute, at 2400 time points, and the
+5.45 us measurement takes four to five minutes a pass, at about 2000 time points a simulated us.
+The cost lies in the kit-cell phase generator and the delay generator, which switch at instants of
+their own. The device count of the revised core removes 232 npn13G2 instances and 156 capacitor
+nodes from every run.
+
+Drift deck
+----------
+
+The drift deck was run at slow (``signoff sim signoff/golref.toml drift --corner slow
+--samples 0``). The search at -40 C found code 21. It did not reach a figure, because the common
+mode did not settle:
+
+.. list-table:: Drift deck at slow, code 21 calibrated at -40 C (schematic)
+   :header-rows: 1
+
+   * - Temperature
+     - Vref_eq from the steps (V)
+     - cm step (mV)
+     - Common mode (V)
+     - dVBE (V)
+     - VBE_C (V)
+     - t (ns)
+   * - -40 C
+     - 1.18149
+     - 1.53
+     - 0.444
+     - 0.04684
+     - 0.66394
+     - 196.88
+   * - 27 C
+     - 1.19274
+     - 27.5
+     - 0.757
+     - 0.06319
+     - 0.55684
+     - 191.67
+
+At 27 C the virtual-ground common mode ran up to 0.76 V and kept moving, which is OTA1 losing its
+tail at 1.08 V (see the design failures). The C_REF1 sweep on the revised core therefore was not
+run: it needs settled drift runs at all three corners.
