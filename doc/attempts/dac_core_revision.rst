@@ -128,9 +128,8 @@ The typical row comes from the first version of the deck, which preset every flo
 each). Its measurement settled in one pass. The slow and fast rows come from the deck with the
 .nodeset and the second pass, with OTA1's feedback node preset at 0.711 + 0.6 (vdd - 1.2) V. Both
 needed the second pass (11 mV and 23 mV in the first) and still moved by more than 1 mV a cycle,
-so neither prints vref_v. The search found the same codes in oscillator mode as the phi_dc width
-in conversion mode confirms: the search's t at the kept code was 196.83 ns at typical, 197.25 ns at
-slow and within 0.5 ns of the conversion-mode width at every corner.
+so neither prints vref_v. The oscillator-mode t at the kept code (196.83, 197.25 and 198.54 ns)
+agrees with the phi_dc width in conversion mode within 0.4 ns at every corner.
 
 The CPU time is far above the one-minute target for a mismatch sample. Each of the seven search
 transients (0.4 to 0.9 us of oscillator mode) takes about a minute, at 2400 time points, and the
