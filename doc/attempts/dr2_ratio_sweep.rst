@@ -82,3 +82,15 @@ Choice
 C_REF1 is 64 units a side. The drift row on the real phase generator, delay generator and OTA1, and
 on the extracted core, must confirm it, because the drift of t and the parasitics of the layout
 both shift the null.
+
+Revised DAC core
+----------------
+
+The sweep was not repeated on the revised DAC core (B as 80 devices of Nx = 3, whole-area
+capacitors, emitters tied outside phi_dc) at the calibrated t. The drift deck now finds its own
+code at each temperature end, but at slow its virtual-ground common mode did not settle (1.5 mV a
+cycle at -40 C and about 28 mV a cycle at 27 C, see the revision record), so it gives no drift
+figure to sweep against. C_REF1 stays at 64 units a side until settled drift runs exist at all
+three corners. Once they do, ``python3 -m golref.drift LOG 64`` gives the drift for 58 to 70
+units from one run a corner, by rescaling each temperature's Vref_eq with its own sampled dVBE and
+VBE_C, and single runs at the chosen value must confirm it.
