@@ -169,7 +169,16 @@ mode did not settle:
      - 0.06319
      - 0.55684
      - 191.67
+   * - 85 C
+     - 1.19354
+     - 47.2
+     - 0.653
+     - 0.07742
+     - 0.46042
+     - 190.31
 
-At 27 C the virtual-ground common mode ran up to 0.76 V and kept moving, which is OTA1 losing its
-tail at 1.08 V (see the design failures). The C_REF1 sweep on the revised core therefore was not
+At 27 C and 85 C the virtual-ground common mode kept moving by tens of mV a cycle even after the
+second preset, which is OTA1 losing its tail at 1.08 V (see the design failures). The box over
+these three unsettled points would be 81 ppm/C, which is not a measurement. The run was stopped
+before the search at 85 C. The C_REF1 sweep on the revised core therefore was not
 run: it needs settled drift runs at all three corners.
