@@ -29,7 +29,7 @@ Vbit bit_s 0 PULSE(0 {dvdd} 50n 2n 2n 998n 2u)
 Rbit bit_s bit 1k
 
 * Oscillator mode for the code search
-* osc rises in phi2 of cycle 0, after the operating point has reset the phi_dc latch.
+* osc rises just after the first clk edge, once the operating point has reset the phi_dc latch.
 .param osc_on=0
 Vosc osc_s 0 PWL(0 0 5n 0 7n {osc_on*dvdd})
 Rosc osc_s osc 1k
