@@ -97,13 +97,13 @@ settings (``signoff sim signoff/golref.toml reference --corner CORNER --samples 
      - CPU
    * - typical
      - 31
-     - 196.43
-     - 1.17334
-     - 0.61
+     - 196.42
+     - 1.17336
+     - 0.42
      - 0.667
      - 0.142
      - 1.1932
-     - 11 min 42 s
+     - 11 min 31 s
    * - slow
      - 21
      - 196.88
@@ -123,12 +123,13 @@ settings (``signoff sim signoff/golref.toml reference --corner CORNER --samples 
      - 1.3157
      - 15 min 30 s
 
-The typical row comes from the first version of the deck, which preset every floating node with
-.ic but had no .nodeset, so each of its eight operating points needed source stepping (about 15 s
-each). Its measurement settled in one pass. The slow and fast rows come from the deck with the
-.nodeset and the second pass, with OTA1's feedback node preset at 0.711 + 0.6 (vdd - 1.2) V. Both
-needed the second pass (11 mV and 23 mV in the first) and still moved by more than 1 mV a cycle,
-so neither prints vref_v. The oscillator-mode t at the kept code (196.83, 197.25 and 198.54 ns)
+The typical row comes from the committed deck, and its measurement settled in the first pass. An
+earlier version without the .nodeset (each operating point needing source stepping) read
+1.17334 V with a common-mode step of 0.61 mV in 11 min 42 s. The slow and fast rows come from the
+deck with OTA1's feedback node preset at 0.711 + 0.6 (vdd - 1.2) V, which the committed deck has
+changed to 0.711 + 1.5 (vdd - 1.2) V after the slow corner settled near 0.53 V. Both needed the
+second pass (11 mV and 23 mV in the first) and still moved by more than 1 mV a cycle, so neither
+prints vref_v. The oscillator-mode t at the kept code (196.83, 197.25 and 198.54 ns)
 agrees with the phi_dc width in conversion mode within 0.4 ns at every corner.
 
 The CPU time is far above the one-minute target for a mismatch sample. Each of the seven search
