@@ -101,8 +101,11 @@ Common mode still falls 1.5 mV a cycle at slow and -40 C
   0.64 V and settled near 0.53 V. Run again from its own state at the end of the last phi2 before
   the input cycle, it still fell by 1.1 and 1.5 mV in the two cycles before the input, so vref_v is
   not printed at slow. Vref_eq read 1.18153 V in the first run and 1.18149 V in the second, so the
-  motion itself moves Vref_eq by less than 0.01%. The slow mode behind the fall is not found yet.
-  Open.
+  motion itself moves Vref_eq by less than 0.01%. The second preset came from a state that had
+  not settled (OTA1's outputs at 0.515 V against 0.535 V settled). A 14-cycle run at slow and
+  -40 C from the feedback node preset at 0.53 V settled within three cycles, after which the
+  common mode alternates by 0.5 mV with the bit, so the deck now presets that node from
+  0.711 + 1.5 (vdd - 1.2) V.
 
 Virtual-ground common mode runs away at slow and 27 C
   The drift deck at slow (1.08 V) and 27 C found the virtual-ground common mode near 0.76 V and

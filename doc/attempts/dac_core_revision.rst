@@ -139,6 +139,16 @@ The cost lies in the kit-cell phase generator and the delay generator, which swi
 their own. The device count of the revised core removes 232 npn13G2 instances and 156 capacitor
 nodes from every run.
 
+Settling at slow
+----------------
+
+A 14-cycle run at slow and -40 C at code 21 with no input (``build/settle_slow``, hand run with the
+slow corner's model sections) started from the committed presets: virtual grounds at 0.450 V,
+OTA1's outputs at 0.54 V and its feedback node at 0.531 V. The common mode in phi1 read 0.4522,
+0.4464, 0.4433, 0.4430 and 0.4423 V over cycles 0 to 4 and then alternated between 0.4422 and
+0.4427 V with the bit. OTA1's output common mode settled at 0.5347 V and its feedback node at
+0.5300 V. The run took 13 min 30 s of CPU for 14.45 us.
+
 Drift deck
 ----------
 
