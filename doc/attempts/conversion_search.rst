@@ -10,6 +10,9 @@ The run was started as follows::
 
     SIGNOFF_DIR=build/convert_typ python3 -m golref.conversion --cycles 20
 
+That run stopped after the search, because the hand-run reference deck did not read the kit's
+standard cells. Once that was fixed, the rest was run again with ``--code 32``.
+
 Search
 ------
 
