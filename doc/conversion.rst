@@ -70,7 +70,7 @@ Related runs
        of each cycle must agree within 0.05% of FS, referred to the input (u1 through C_IN/C_INT1,
        u2 through C_S2/C_INT2 as well, t through its effect on VBE_C)
    * - ``make calibration``
-     - ten oscillator-mode cycles, two reset cycles and five conversion cycles; prints the mean
+     - eight oscillator-mode cycles, two reset cycles and four conversion cycles; prints the mean
        avdd current in both modes and the virtual-ground common mode's change a cycle, and fails
        above 1 mV a cycle
    * - ``make oscillator CODE=K``

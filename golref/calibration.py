@@ -9,8 +9,8 @@ import numpy as np
 from golref import conversion, replay, spice, waveform
 
 START_CYCLES = 3
-CALIBRATION_CYCLES = 10
-CONVERSION_CYCLES = 5
+CALIBRATION_CYCLES = 8
+CONVERSION_CYCLES = 4
 LIMIT_V = 1e-3
 COLUMNS = ["clk", "iavdd", "vgp", "vgn"]
 VECTORS = "v(clk) i(vavdd) v(xcore.xint1.vgp) v(xcore.xint1.vgn)"
@@ -19,14 +19,16 @@ VECTORS = "v(clk) i(vavdd) v(xcore.xint1.vgp) v(xcore.xint1.vgn)"
 def sequence(code, calibration=CALIBRATION_CYCLES, conversion_cycles=CONVERSION_CYCLES):
     """Controller outputs as the search leaves them: osc for some cycles, two reset cycles, a frame.
 
-    Each change falls 1 ns after its clk rise, as in the controller replay.
+    Each change falls 1 ns after its clk rise, as in the controller replay. The code is set with
+    osc, as the controller's search sets its first trial, and is 0 before.
     """
     trim = {f"trim{bit}": code >> bit & 1 for bit in range(6)}
     idle = trim | {"osc": 0, "clr": 1, "frame": 0, "cal_done": 0, "cal_error": 0}
+    reset = idle | {f"trim{bit}": 0 for bit in range(6)}
     osc_on = START_CYCLES * 1000 + 1.0
     osc_off = osc_on + calibration * 1000
     frame_on = osc_off + conversion.RESET_CYCLES * 1000
-    changes = [(1.0, idle), (osc_on, idle | {"osc": 1}), (osc_off, idle | {"cal_done": 1}),
+    changes = [(1.0, reset), (osc_on, idle | {"osc": 1}), (osc_off, idle | {"cal_done": 1}),
                (frame_on, idle | {"cal_done": 1, "clr": 0, "frame": 1})]
     stop = frame_on + (conversion_cycles + 0.5) * 1000
     return changes, osc_on * 1e-9, osc_off * 1e-9, frame_on * 1e-9, stop * 1e-9

@@ -140,7 +140,8 @@ def test_calibration_sequence():
     assert osc_on == pytest.approx(3.001e-6) and osc_off == pytest.approx(13.001e-6)
     assert frame_on == pytest.approx(15.001e-6) and stop == pytest.approx(20.501e-6)
     assert all(levels["trim0"] == 1 and levels["trim2"] == 1 and levels["trim5"] == 1
-               and levels["trim1"] == 0 for _, levels in changes)
+               and levels["trim1"] == 0 for _, levels in changes[1:])
+    assert not any(levels[f"trim{bit}"] for bit in range(6) for levels in [changes[0][1]])
     assert [levels["osc"] for _, levels in changes] == [0, 1, 0, 0]
     assert [levels["frame"] for _, levels in changes] == [0, 0, 0, 1]
 
