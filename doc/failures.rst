@@ -142,3 +142,9 @@ Load inverters fought the converter
   and every deck that the commands write, and fails when a kit cell's output shares its net with
   another driver or a kit cell's input is undriven. The first cut's start-up bench is kept as a
   case that must fail.
+
+Calibration run crawled at its first clk edge
+  With the trim code applied from time 0, the operating point needed gmin stepping and the
+  transient then advanced about 0.1 ns in two CPU minutes at the first clk rise. The run now starts
+  at code 0 and sets the code together with osc, as the controller's search does, and the first
+  microsecond takes about two CPU minutes.
