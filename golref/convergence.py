@@ -35,6 +35,12 @@ def equivalent_pct_fs(first, second, temp_c):
     }
 
 
+def step_pct_fs(first, second):
+    """Largest difference of the u1 step a cycle, the charge that each cycle moves, in % of FS."""
+    steps = [np.diff(run[0]) for run in (first, second)]
+    return 100 * float(np.max(np.abs(steps[0] - steps[1]))) / U1_GAIN / FS_V
+
+
 def states(point, folder, code, cycles, reltol):
     table, cpu = conversion.run_frame(point, folder, code, cycles=cycles, reltol=reltol, states=True,
                                       reuse=True)
@@ -83,6 +89,7 @@ def main(argv=None):
     found = equivalent_pct_fs(runs[0], runs[1], point["temp"])
     for name, value in found.items():
         print(f"{name}_delta_pct_fs = {value:.5f}")
+    print(f"u1_step_delta_pct_fs = {step_pct_fs(runs[0], runs[1]):.5f}")
     worst = max(found.values())
     print(f"convergence: {'agree' if worst <= LIMIT_PCT_FS else 'DISAGREE'} within "
           f"{LIMIT_PCT_FS}% of FS (worst {worst:.5f}%)")

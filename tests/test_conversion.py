@@ -154,3 +154,14 @@ def test_common_mode_steps():
     assert steps == pytest.approx(np.full(4, 2e-3), abs=1e-6)
     with pytest.raises(waveform.WaveformError):
         calibration.common_mode_steps(time, level, level, np.arange(7) * 1e-6)
+
+
+def test_convergence_step_ignores_a_constant_offset():
+    print("a constant u1 offset moves no charge; a 118 uV step does")
+    u1 = np.array([0.1, -0.2, 0.05, 0.0])
+    t = np.full(4, 200e-9)
+    same = convergence.step_pct_fs((u1, u1, t), (u1 + 1e-3, u1, t))
+    assert same == pytest.approx(0.0, abs=1e-9)
+    moved = u1.copy()
+    moved[2:] += 118e-6
+    assert convergence.step_pct_fs((u1, u1, t), (moved, u1, t)) == pytest.approx(0.05, rel=1e-2)
