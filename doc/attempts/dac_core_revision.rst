@@ -106,6 +106,15 @@ settings (``signoff sim signoff/golref.toml reference --corner CORNER --samples 
      - 11 min 31 s
    * - slow
      - 21
+     - 196.91
+     - 1.18147
+     - 0.78
+     - 0.442
+     - 0.169
+     - 1.0771
+     - 11 min 37 s
+   * - slow, earlier preset
+     - 21
      - 196.88
      - not printed (1.18149 from the steps)
      - 1.53
@@ -125,11 +134,13 @@ settings (``signoff sim signoff/golref.toml reference --corner CORNER --samples 
 
 The typical row comes from the committed deck, and its measurement settled in the first pass. An
 earlier version without the .nodeset (each operating point needing source stepping) read
-1.17334 V with a common-mode step of 0.61 mV in 11 min 42 s. The slow and fast rows come from the
-deck with OTA1's feedback node preset at 0.711 + 0.6 (vdd - 1.2) V, which the committed deck has
-changed to 0.711 + 1.5 (vdd - 1.2) V after the slow corner settled near 0.53 V. Both needed the
-second pass (11 mV and 23 mV in the first) and still moved by more than 1 mV a cycle, so neither
-prints vref_v. The oscillator-mode t at the kept code (196.83, 197.25 and 198.54 ns)
+1.17334 V with a common-mode step of 0.61 mV in 11 min 42 s. The first slow row comes from the
+committed deck and settled in the first pass. The rows marked as earlier and the fast row come
+from the deck with OTA1's feedback node preset at 0.711 + 0.6 (vdd - 1.2) V, which was changed to
+0.711 + 1.5 (vdd - 1.2) V after the slow corner settled near 0.53 V. Both needed the second pass
+(11 mV and 23 mV in the first) and still moved by more than 1 mV a cycle, so neither printed
+vref_v. A hand run of the committed deck at fast (``build/ref_fast2``) also needed the second pass
+(2.05 mV in the first). The oscillator-mode t at the kept code (196.83, 197.25 and 198.54 ns)
 agrees with the phi_dc width in conversion mode within 0.4 ns at every corner.
 
 The CPU time is far above the one-minute target for a mismatch sample. Each of the seven search
