@@ -106,7 +106,8 @@ Common mode still falls 1.5 mV a cycle at slow and -40 C
   -40 C from the feedback node preset at 0.53 V settled within three cycles, after which the
   common mode alternates by 0.5 mV with the bit, so the deck now presets that node from
   0.711 + 1.5 (vdd - 1.2) V. The slow reference deck then settled in its first pass (0.78 mV a
-  cycle, Vref_eq 1.18147 V). At fast the first pass still moved 2.05 mV a cycle.
+  cycle, Vref_eq 1.18147 V). At fast the second pass still moved 2.05 mV in its first cycle and
+  0.02 mV in the next, so fast is open.
 
 Virtual-ground common mode runs away at slow and 27 C
   The drift deck at slow (1.08 V) and 27 C found the virtual-ground common mode near 0.76 V and

@@ -139,8 +139,9 @@ committed deck and settled in the first pass. The rows marked as earlier and the
 from the deck with OTA1's feedback node preset at 0.711 + 0.6 (vdd - 1.2) V, which was changed to
 0.711 + 1.5 (vdd - 1.2) V after the slow corner settled near 0.53 V. Both needed the second pass
 (11 mV and 23 mV in the first) and still moved by more than 1 mV a cycle, so neither printed
-vref_v. A hand run of the committed deck at fast (``build/ref_fast2``) also needed the second pass
-(2.05 mV in the first). The oscillator-mode t at the kept code (196.83, 197.25 and 198.54 ns)
+vref_v. A hand run of the committed deck at fast (``build/ref_fast2``, 12 min 56 s) moved 11.7 mV in its
+first pass and 2.05 mV then 0.02 mV in its second, so it printed no vref_v either (code 41,
+t 198.48 ns, tail VDS 0.132 V, common mode 0.866 V). One more settling cycle would likely pass. The oscillator-mode t at the kept code (196.83, 197.25 and 198.54 ns)
 agrees with the phi_dc width in conversion mode within 0.4 ns at every corner.
 
 The CPU time is far above the one-minute target for a mismatch sample. Each of the seven search
