@@ -8,7 +8,8 @@ import numpy as np
 
 from golref import conversion, replay, spice, waveform
 
-START_CYCLES = 3
+# Start as the frame does, once the common mode has settled from power-up
+START_CYCLES = round(conversion.RELEASE / conversion.CYCLE)
 CALIBRATION_CYCLES = 8
 CONVERSION_CYCLES = 4
 LIMIT_V = 1e-3

@@ -142,10 +142,10 @@ def test_convergence_needs_equal_runs():
 
 
 def test_calibration_sequence():
-    print("osc for 10 cycles from cycle 3, two reset cycles, then the frame")
+    print("osc for 10 cycles from cycle 20, two reset cycles, then the frame")
     changes, osc_on, osc_off, frame_on, stop = calibration.sequence(37, 10, 5)
-    assert osc_on == pytest.approx(3.001e-6) and osc_off == pytest.approx(13.001e-6)
-    assert frame_on == pytest.approx(15.001e-6) and stop == pytest.approx(20.501e-6)
+    assert osc_on == pytest.approx(20.001e-6) and osc_off == pytest.approx(30.001e-6)
+    assert frame_on == pytest.approx(32.001e-6) and stop == pytest.approx(37.501e-6)
     assert all(levels["trim0"] == 1 and levels["trim2"] == 1 and levels["trim5"] == 1
                and levels["trim1"] == 0 for _, levels in changes[1:])
     assert not any(levels[f"trim{bit}"] for bit in range(6) for levels in [changes[0][1]])
