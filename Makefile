@@ -1,6 +1,7 @@
 # golref
 
-PYTHON ?= python3
+# the environment that .ci/run installs, where there is one
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CONFIG := signoff/golref.toml
 CODE ?= 32
 

@@ -23,9 +23,11 @@ Reference and frame
 -------------------
 
 benches/reference.sp runs at the found code (its ``.param trim_code`` line is rewritten) and
-gives ``vref_v``. The frame deck then runs the whole converter from the release of rst_n, with
-the controller's outputs replayed from the RTL as sources through the controller's own kit
-buffers, and the bitstream is decoded by second-order counting.
+gives ``vref_v``. The frame deck then runs the whole converter with the controller's outputs
+replayed from the RTL as sources through the controller's own kit buffers, and the bitstream is
+decoded by second-order counting. The supplies ramp from 0 V in 1 us and rst_n is released 20 us
+later, once the virtual-ground common mode has settled, because the operating point of the whole
+converter at full supply found no solution at slow.
 
 The bit and frame outputs each drive a kit inverter on its input pin, supplied from its own
 source (load_vdd), so the power figure counts only avdd and dvdd.
