@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of golref was reviewed before design by reviewers who had no part in it, working concrete
-cases by reading. A second reading of the plan against the specification added cases R1 and R2. Each
+cases by reading. A second reading of the plan against the specification added cases R1 and R2.
+The first transistor cut was reviewed in the same way (FC1 to FC9), and the revised plan once more
+(RP1 to RP4). Each
 row gives the failing case, its severity, the fix now in the design or the reason for none, and the
 test or run that covers it. A run named as pending is on the list that CI prints (signoff/pending).
 
@@ -97,3 +99,106 @@ test or run that covers it. A run named as pending is on the list that CI prints
        stated clk edge after the release; the port table requires them stable from before rst_n
        rises until cal_done.
      - Logic bench sequence that clears trim_in after the rise of rst_n (pending: logic bench).
+   * - FC1
+     - The reference and drift decks measured in cycles 1 to 3, during the start-up of the
+       virtual-ground common mode. At slow and 85 C the input step read 2% high and Vref_eq
+       1.1647 V against 1.1843 V once settled.
+     - serious
+     - The decks preset the common mode with .ic and measure on settled cycles with the same history,
+       none next to a clr release. They print the common mode's change per measured cycle and give no
+       Vref_eq above 1 mV.
+     - Reference deck: ``cm_step_mv`` 0.43 at typical and 0.56 at slow (signoff sim, nominal); the spread
+       row. At fast the common mode moved 2.05 mV in the repeated pass and no Vref_eq was printed
+       (hand run). Drift deck: same rule, see the drift row.
+   * - FC2
+     - The drift and spread decks held code 32 at every corner, where t is 270 ns at slow and 163 ns
+       at fast, so the drift figure was that of an uncalibrated die.
+     - serious
+     - Every deck runs at the code that its own search finds at its corner. The reference and drift
+       decks carry the controller's decision rule in their .control loop, so a mismatch sample keeps
+       its draw.
+     - Reference deck: code 32 at typical and 25 at slow from its own search (signoff sim); spread row. The
+       drift deck holds the code found at its calibration temperature; calibration from both ends is
+       pending (``golref:spec:drift``).
+   * - FC3
+     - At 1.08 V OTA1's tail VDS fell to 40 to 60 mV from 55 C up, because the virtual-ground common
+       mode rises to 0.64 V. The loop deck hid it with a fixed 0.35 V common mode.
+     - serious
+     - Open. OTA1 must keep at least 0.1 V across its tail over the measured common mode, or the
+       design must hold the common mode.
+     - Reference deck prints ``tail_vds_min_v``: 0.141 V at typical and 0.171 V at slow (signoff sim). At
+       slow the common mode runs away from 27 C up (drift deck), and ota1_loop does not yet take the
+       measured common mode: pending (``ota1_common_mode``).
+   * - FC4
+     - In oscillator mode the emitter switches followed the one-shots while pre_b held the left plates
+       at avdd, so calibration drew 841 uA from avdd through the npn devices.
+     - serious
+     - In oscillator mode the emitter switches follow a clock-derived window (clk rise + 20 ns to clk
+       fall - 10 ns) while the avdd switch is open, break before make.
+     - The oscillator-mode window in golref_phases; ``make calibration`` prints the avdd current in
+       oscillator mode and the common mode's change a cycle (pending: ``calibration_run``).
+   * - FC5
+     - The one-shot threshold was an inverter's trip point. t fell 4.4% from -40 to 85 C at slow, and
+       its mismatch left about 1.3 ns sigma of t between the one-shots.
+     - serious
+     - The threshold is a ratio of avdd.
+     - Hand decks of the delay generator (doc/attempts/timing_blocks.rst): t at code 32 held moves 2.24,
+       2.32 and 1.95% over -40 to 85 C, met; over 1.08 to 1.32 V 1.14 to 1.25% against 1%, and the
+       one-shot mismatch about 1.0 ns at 3 sigma against 0.5 ns: pending
+       (``delay_supply_and_mismatch``).
+   * - FC6
+     - rshunt=1e10 biased Vref_eq by +0.5% through the internal VBIC nodes of the separate npn
+       instances.
+     - serious
+     - Every DAC node has a defined potential in every phase, and no bench uses rshunt.
+     - No deck uses rshunt (tests/test_generated.py); reference figures recorded again without it.
+   * - FC7
+     - The bench's load inverters were connected input first, so they fought bit and frame and the
+       frame power read 334 uW.
+     - serious for power
+     - Loads in the kit's pin order on a supply of their own. The conversion bench fails on a quiet
+       dvdd current above 1 uA or a frame output more than 10 mV below dvdd.
+     - Net test over every deck and subcircuit (tests/test_netcheck.py); the conversion command's quiet
+       dvdd and frame checks (20-cycle frame at typical: 0.005 uA, 0.04 mV, hand run); power row
+       (pending: conversion bench).
+   * - FC8
+     - A frame cost 95 CPU s a simulated us (6.8 hours), and the co-simulated search 23 to 32 s a us.
+     - serious
+     - A DAC core of 104 separate npn devices, a phase generator of hand-sized transistors switching in
+       three bursts a cycle, a comparator clocked from a phase edge, a one-shot that fires once, and
+       sign-off tolerances in every deck.
+     - doc/attempts/frame_cpu.rst: 40 CPU s a simulated us with the revised blocks against 95; still six
+       times the target, so the conversion and trim benches stay out of CI (pending rows with the
+       measured rates).
+   * - FC9
+     - The window counters are gated from the clk domain, cal_error stays high after a successful
+       retry, and INT2 reaches 0.53 V a side at 0.8 FS and 1.08 V.
+     - minor
+     - Open. Counters in the oscillator's domain with a synchronised gate, cal_error cleared by a
+       successful retry, INT2's coefficients scaled.
+     - Pending (``controller_domains``, ``int2_range``): logic bench and a conversion at 0.8 FS at slow.
+   * - RP1
+     - Seven conversion points each ran a 20-minute co-simulated search, and each spread sample and
+       drift end would have run one too.
+     - serious
+     - The co-simulated search runs only in the trim bench. The conversion command finds its code with
+       the controller RTL in Icarus against short oscillator transients, and the reference and drift
+       decks search in their own .control loop.
+     - ``make convert``: the search kept code 32 at typical after 6 codes in 292 CPU s (hand run);
+       reference and drift decks search in their own run.
+   * - RP2
+     - The per-bench CPU targets were 5 to 20 times below the measured rates.
+     - serious
+     - The budget is set from measurements of the revised design at slow.
+     - README CPU table and doc/attempts/frame_cpu.rst.
+   * - RP3
+     - A clk synchroniser aliases the 200 ns oscillator to about 64 edges a window.
+     - serious
+     - Open. The counters count in the oscillator's own domain, the gate is synchronised into it,
+       and the count is read after the gate has closed.
+     - Pending (``controller_domains``): logic bench and trim bench.
+   * - RP4
+     - With the emitter switches held open in oscillator mode, the common mode drains toward 0 V.
+     - moderate
+     - The clock-derived emitter window of FC4.
+     - As FC4 (pending: ``calibration_run``).

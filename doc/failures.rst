@@ -255,3 +255,10 @@ Calibration failed at typical with t(32) at 200.38 ns
   the same result. The check now allows one count either side of the target. The distances that
   choose between codes k and k+1 are clamped at zero, because an unsigned difference wrapped and
   chose code 33.
+
+Start-up missed at typical and fast after the rebuild
+  With the revised DAC core and the rebuilt timing blocks, OTA1's output common mode settled 11 mV
+  below avdd/2 at typical and 10 mV at fast, so the start-up bench never saw it within 10 mV
+  (24.45 us against 20 us); vcm itself was only 1.3 mV low. The replica diode of the common-mode
+  feedback went from 4.2 um to 3.8 um, which leaves 2.8, 0.3 and 0.5 mV at typical, slow and fast
+  and settles in 6.45, 6.45 and 5.45 us (signoff sim, startup). 3.4 um overshot to 10.5 mV at fast.

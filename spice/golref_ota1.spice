@@ -48,9 +48,10 @@ XCC2 zn outn cap_cmim w=40.8u l=40.8u
 * Its diode gives the load-gate voltage that the output stage really needs, so the flying
 * capacitors carry that voltage rather than the bias diode and the output common mode lands on vcm.
 XMRN rn cm1 vss vss sg13_lv_nmos w=1.5u l=3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* The diode is 5% wider than a load finger to offset the longer drain of the replica input
-* device and the gate leak of the triode pair at 85 C, which both lift the replica current.
-XMRP rn rn avdd avdd sg13_lv_pmos w=4.2u l=2u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
+* The diode is 5% narrower than a load finger, which centres the output common mode within 3 mV
+* of vcm at every corner in the converter, where the switching and the virtual-ground common
+* mode set by the CB charges pull it about 10 mV low with an exact copy.
+XMRP rn rn avdd avdd sg13_lv_pmos w=3.8u l=2u ng=1 as=1.29p ad=1.29p ps=8.28u pd=8.28u
 
 * sense the output common mode
 XCS1 outp cmfb cap_cmim w=8.12u l=8.12u
