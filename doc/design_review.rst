@@ -107,9 +107,10 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - The decks preset the common mode with .ic and measure on settled cycles with the same history,
        none next to a clr release. They print the common mode's change per measured cycle and give no
        Vref_eq above 1 mV.
-     - Reference deck: ``cm_step_mv`` 0.43 at typical and 0.56 at slow (signoff sim, nominal); the spread
-       row. At fast the common mode moved 2.05 mV in the repeated pass and no Vref_eq was printed
-       (hand run). Drift deck: same rule, see the drift row.
+     - Reference deck: ``cm_step_mv`` 0.62 mV at typical and 0.46 mV at fast (signoff sim). The
+       spread row at slow (CI run) got no Vref_eq from 24 of 30 mismatch samples, whose common mode
+       still moved more than 1 mV a cycle: pending (``golref:spec:spread``). The drift deck applies
+       the same rule and withholds its figure at typical and slow: pending (``golref:spec:drift``).
    * - FC2
      - The drift and spread decks held code 32 at every corner, where t is 270 ns at slow and 163 ns
        at fast, so the drift figure was that of an uncalibrated die.
@@ -117,9 +118,9 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - Every deck runs at the code that its own search finds at its corner. The reference and drift
        decks carry the controller's decision rule in their .control loop, so a mismatch sample keeps
        its draw.
-     - Reference deck: code 32 at typical and 25 at slow from its own search (signoff sim); spread row. The
-       drift deck holds the code found at its calibration temperature; calibration from both ends is
-       pending (``golref:spec:drift``).
+     - Reference deck: codes 32, 25 and 41 at typical, slow and fast from its own search (signoff
+       sim and the CI run's drift deck). The drift deck calibrates at each temperature end and holds
+       that code, and prints the worse end: 43.0 ppm/C at fast (CI run).
    * - FC3
      - At 1.08 V OTA1's tail VDS fell to 40 to 60 mV from 55 C up, because the virtual-ground common
        mode rises to 0.64 V. The loop deck hid it with a fixed 0.35 V common mode.

@@ -262,3 +262,10 @@ Start-up missed at typical and fast after the rebuild
   (24.45 us against 20 us); vcm itself was only 1.3 mV low. The replica diode of the common-mode
   feedback went from 4.2 um to 3.8 um, which leaves 2.8, 0.3 and 0.5 mV at typical, slow and fast
   and settles in 6.45, 6.45 and 5.45 us (signoff sim, startup). 3.4 um overshot to 10.5 mV at fast.
+
+Common mode unsettled at the hot end and in mismatch samples
+  With the settled reference and drift decks, the virtual-ground common mode still moves 4.4 mV a
+  cycle at typical and 85 C, 4 to 38 mV at slow from 27 C up, and more than 1 mV in 24 of 30
+  mismatch samples at slow and -40 C, so those runs print no figure. The common mode rises to
+  0.86 V at 85 C, where OTA1's PMOS input pair has little tail headroom left. Open: OTA1 must hold
+  its tail over the measured common mode, or the design must hold the common mode.

@@ -71,11 +71,47 @@ Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN 
 
 Every figure below comes from the schematic (no layout is drawn yet) and names its run. `signoff sim` runs are `signoff sim signoff/golref.toml BENCH --corner CORNER --samples 0`, and "CI run" is the `bash .ci/run` given under CPU time.
 
-@RESULTS@
+| Figure | Limit | typical | slow | fast | Run |
+|---|---|---|---|---|---|
+| OTA1 differential phase margin | at least 60 deg | 74.0 | 82.1 | 66.2 | CI run, ota1_loop |
+| OTA1 common-mode phase margin | at least 45 deg | 84.4 | 80.3 | 83.7 | CI run, ota1_loop |
+| OTA2 differential phase margin | at least 60 deg | 73.8 | 77.6 | 71.2 | CI run, ota2_loop |
+| OTA2 common-mode phase margin | at least 45 deg | 79.4 | 88.2 | 69.2 | CI run, ota2_loop |
+| OTA1 loaded DC gain | | 78.7 dB | 79.1 dB | 75.6 dB | signoff sim, ota1_loop |
+| Start-up, supply ramp to both output common modes within 10 mV | at most 20 us | 6.45 us | 6.45 us | 5.45 us | CI run, startup |
+| Trim code found by the deck's own search | | 32 | 25 | 41 | signoff sim, reference (slow: the CI run's drift deck at -40 C) |
+| t at that code, conversion mode | | 200.34 ns | 199.40 ns | 199.55 ns | as above |
+| Vref_eq at the searched code | | 1.1726 V | 1.1807 V (1.1763 to 1.1862 V over the 6 settled mismatch samples of the CI run's reference bench) | 1.1574 V | as above |
+| Virtual-ground common mode's change a measured cycle | at most 1 mV | 0.62 mV | 0.78 mV nominal; above 1 mV in 24 of 30 mismatch samples | 0.46 mV | as above |
+| OTA1's lowest tail VDS (design review FC3) | at least 0.1 V | 0.140 V | 0.171 V | 0.132 V | signoff sim, reference (slow: commit 55edf8b, before the replica diode of OTA1 changed) |
+| Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.2011 V | 1.0809 V | 1.3214 V | as above |
+| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure (85 C point unsettled) | no figure (27 and 85 C unsettled) | 43.0 ppm/C | CI run, drift |
+| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | no figure (24 of 30 samples unsettled) | | CI run, reference |
+| t at trim code 0 | at most 200 ns | 42.56 ns | 51.29 ns | 35.29 ns | hand deck of golref_delay and golref_phases (doc/attempts/timing_blocks.rst) |
+| t at trim code 63 | at least 200 ns | 349.81 ns | 418.52 ns | 285.59 ns | hand deck, as above |
+| t at code 32 held, -40 to 85 C | within 2.5% | 2.24% | 2.32% | 1.95% | hand deck, as above |
+| t at code 32 held, 1.08 to 1.32 V | within 1% | 1.14% | 1.25% | 1.13% | hand deck, as above (missed) |
+| Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs at commit 9c5bdea (doc/attempts/frame_cpu.rst) |
+| Supply power, avdd and dvdd, first 20 frame cycles | at most 150 uW at typical | 110.6 uW | 85.4 uW | | hand frame runs, as above |
+| Quiet dvdd current and frame drop, first 20 frame cycles | at most 1 uA and 10 mV | 0.005 uA, 0.04 mV | 0.000 uA, 0.02 mV | | hand frame runs, as above |
+
+The conversion rows (conversion_typical, conversion_corners, power) have no figure from a whole frame yet, and the trim rows no figure from a whole co-simulated search; signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 292 CPU s (commit d09ef26), and the reference deck found the same code by its own search.
 
 ## CPU time
 
-@CPU@
+CPU time of one run at the slow corner on one core, unless the run says otherwise. Each sign-off run is one single-thread ngspice process with a core of its own, so its wall time stands for its CPU time.
+
+| Bench | In CI | CPU at slow | Run |
+|---|---|---|---|
+| ota1_loop, ota2_loop | yes | 2 to 3 s | signoff sim |
+| reference, one mismatch sample (code search and one or two measuring passes) | yes, 30 samples | 7.8 to 12.6 minutes | CI run |
+| drift (code search at each end, three temperatures from each end) | yes | 39 minutes | CI run |
+| startup (25 us of the whole converter) | yes | 17 minutes | CI run |
+| conversion, frame only | no | about 40 s a simulated us, about 3 hours a 282 us run | hand runs of 20 cycles, doc/attempts/frame_cpu.rst |
+| conversion, code search (six oscillator transients) | no | 292 s at typical | make convert, commit d09ef26 |
+| trim search, co-simulated | no | 29 to 40 s a simulated us, 4 to 5.6 hours a corner | doc/attempts/timing_blocks.rst |
+
+One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 71 minutes of wall time and 467 minutes of CPU, with the sign-off's spec check at 70.5 minutes (commit 3679935). That is over the 60-minute aim: the 30 reference samples take 319 CPU minutes because most of them measure twice, and the drift bench holds three cores for 39 to 46 minutes.
 
 ## Documents
 
