@@ -3,8 +3,8 @@ Design review
 
 The plan of golref was reviewed before design by reviewers who had no part in it, working concrete
 cases by reading. A second reading of the plan against the specification added cases R1 and R2.
-The first transistor cut was reviewed in the same way (FC1 to FC9), and the revised plan once more
-(RP1 to RP4). Each
+The first transistor cut was then read with short single-bench runs and a study of its simulation
+cost (FC1 to FC9), and the revised plan was read once more (RP1 to RP4). Each
 row gives the failing case, its severity, the fix now in the design or the reason for none, and the
 test or run that covers it. A run named as pending is on the list that CI prints (signoff/pending).
 

@@ -50,7 +50,7 @@ The controller counts both edges of tick, which toggles at the end of every one-
 | clk | input | 1 MHz reference clock |
 | rst_n | input | asynchronous reset, low active; its release is synchronised to clk |
 | trim_load, trim_in[5:0] | input | sampled at the third clk rise after rst_n rises; must be stable from before rst_n rises until cal_done. trim_load loads trim_in and skips the search |
-| bit | output | comparator decision, valid from about 2 ns after the precharge end (17 to 29 ns after clk rise over the corners) until the next decision |
+| bit | output | comparator decision, valid from about 2 ns after the precharge end (18 to 30 ns after clk rise over the corners) until the next decision |
 | frame | output | high during the 256 cycles of a conversion |
 | cal_done, cal_error, trim[5:0] | output | end of calibration, failed calibration, and the code in use |
 
