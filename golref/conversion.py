@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -116,13 +117,29 @@ def search(point, folder, measure=oscillator.run):
 
 # Reference
 
-def reference(point, code, folder):
+def reference(point, code, folder, usage=None):
     """Vref_eq from the reference deck at the given trim code."""
     text = (spice.ROOT / "benches" / "reference.sp").read_text()
     text, count = re.subn(r"(?im)^\.param\s+trim_code\s*=\s*\S+", f".param trim_code={code}", text)
     if count != 1:
         raise spice.SimulationError("benches/reference.sp has no single '.param trim_code' line")
-    found = spice.figures(spice.run(deck_with_point(point, text), folder, "reference"))
+    deck = deck_with_point(point, text)
+    try:
+        log = spice.run(deck, folder, "reference", usage=usage)
+    except spice.SimulationError:
+        # A stop on a tiny step depends on the step sequence, so the deck runs once more with
+        # its measured transients held to 2 ns steps, which only adds accuracy.
+        if "timestep too small" not in (Path(folder) / "reference.log").read_text(errors="replace").lower():
+            raise
+        limited, count = re.subn(r"(?m)^(\s*tran 50n \$&span)\s*$", r"\1 0 2n", deck)
+        if not count:
+            raise
+        print("reference: stopped on a tiny step, running again with a 2 ns step limit", flush=True)
+        first = dict(usage or {})
+        log = spice.run(limited, folder, "reference", usage=usage)
+        if usage is not None:
+            usage["cpu_s"] += first.get("cpu_s", 0.0)
+    found = spice.figures(log)
     if "vref_v" not in found:
         raise spice.SimulationError("the reference deck printed no vref_v")
     return found["vref_v"]
@@ -258,10 +275,9 @@ def run_frame(point, folder, code, vin=VIN, cycles=FRAME_CYCLES, reltol=RELTOL, 
         print(f"frame: reusing the identical run in {folder}", flush=True)
         return waveform.read_table(done, columns), None
     done.unlink(missing_ok=True)
-    before = cpu_seconds()
-    spice.run(deck, folder, "frame", timeout=48 * 3600)
-    cpu = cpu_seconds() - before
-    return waveform.read_table(done, columns), cpu
+    usage = {}
+    spice.run(deck, folder, "frame", timeout=48 * 3600, usage=usage)
+    return waveform.read_table(done, columns), usage["cpu_s"]
 
 
 def measure_frame(point, table, cycles):
@@ -307,18 +323,24 @@ def main(argv=None):
     print(f"t_ns = {t_ns:.3f}")
     print(f"codes_visited = {len(visited)}", flush=True)
 
-    # Read Vref_eq at that code
-    before = cpu_seconds()
-    vref = reference(point, code, folder / "reference")
-    print(f"reference: {cpu_seconds() - before:.0f} CPU s", flush=True)
-    print(f"vref_v = {vref:.6f}", flush=True)
-
-    # Convert
-    table, cpu = run_frame(point, folder / "frame", code, cycles=args.cycles,
-                           states=args.cycles < FRAME_CYCLES)
+    # Read Vref_eq and convert side by side, each on its own core
+    reference_usage = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        reading = pool.submit(reference, point, code, folder / "reference", reference_usage)
+        converting = pool.submit(run_frame, point, folder / "frame", code, cycles=args.cycles,
+                                 states=args.cycles < FRAME_CYCLES, reuse=True)
+        try:
+            vref = reading.result()
+            print(f"reference: {reference_usage['cpu_s']:.0f} CPU s", flush=True)
+            print(f"vref_v = {vref:.6f}", flush=True)
+        except spice.SimulationError as error:
+            vref = None
+            print(f"conversion: the reference deck failed ({error}); the frame runs on", flush=True)
+        table, cpu = converting.result()
     simulated_us = table["time"][-1] * 1e6
-    print(f"frame: {args.cycles} cycles, {simulated_us:.1f} us in {cpu:.0f} CPU s")
-    print(f"cpu_s_per_us = {cpu / simulated_us:.2f}", flush=True)
+    if cpu is not None:
+        print(f"frame: {args.cycles} cycles, {simulated_us:.1f} us in {cpu:.0f} CPU s")
+        print(f"cpu_s_per_us = {cpu / simulated_us:.2f}", flush=True)
     bits, power_uw, quiet, drop = measure_frame(point, table, args.cycles)
     (folder / "frame" / "bits.txt").write_text("".join(map(str, bits)) + "\n")
     print(f"quiet_dvdd_ua = {quiet * 1e6:.4f}")
@@ -331,6 +353,9 @@ def main(argv=None):
         failed.append(f"frame stays {drop * 1e3:.1f} mV below dvdd")
     if args.cycles < FRAME_CYCLES:
         print(f"conversion: stopped after {args.cycles} cycles, ones density {bits.mean():.4f}, no code")
+    elif vref is None:
+        print(f"code = {decode.code(bits)}")
+        failed.append("no Vref_eq to compare the code with")
     else:
         measured = decode.code(bits)
         error = decode.error_pct_fs(measured, VIN, vref)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -58,8 +59,12 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name="run", timeout=3600):
-    """Run one deck in batch mode in its own folder; return the log text."""
+def run(deck, folder, name="run", timeout=3600, usage=None):
+    """Run one deck in batch mode in its own folder; return the log text.
+
+    usage, a dict, receives the run's own CPU seconds under "cpu_s", so that runs side by side
+    are timed apart.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -67,11 +72,23 @@ def run(deck, folder, name="run", timeout=3600):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        expired = []
+        timer = threading.Timer(timeout, lambda: (expired.append(True), process.kill()))
+        timer.start()
+        try:
+            _, status, rusage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired:
+        raise SimulationError(f"ngspice ran past {timeout} s in {path}; see {log}")
+    if usage is not None:
+        usage["cpu_s"] = rusage.ru_utime + rusage.ru_stime
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
-                                           text, re.M | re.I):
+    if process.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
+                                            text, re.M | re.I):
         raise SimulationError(f"ngspice failed in {path}; see {log}")
     return text
 
