@@ -203,8 +203,8 @@ if chosen >= 0
 end
 
 * Measure at the chosen code in conversion mode
-* A run whose common mode still moves more than 1 mV a cycle is run once more, preset from its own
-* state at the end of the last phi2 before the input cycle.
+* A run whose common mode moves more than 1 mV between cycles of the same bit is run once more,
+* preset from its own state at the end of the last phi2 before the input cycle.
 if chosen >= 0
   let trim_code = chosen
   while passes < 2
@@ -231,11 +231,16 @@ if chosen >= 0
     meas tran cm1 find vgcm at=$&at1
     meas tran cm2 find vgcm at=$&at2
 
-    * Check the common mode over the cycles before the input
+    * Check the common mode over cycles of the same bit
+    * A mismatch between the DAC's two polarities makes the common mode alternate with the bit by
+    * about a millivolt, so the settling check compares cycles 0 and 2, which both carry the bit
+    * high. Their whole difference must stay within 1 mV, which is stricter than 1 mV a cycle for
+    * any common mode that is still moving one way.
     let cm_step_a = abs(cm1 - cm0) * 1e3
     let cm_step_b = abs(cm2 - cm1) * 1e3
     compose cm_steps values $&cm_step_a $&cm_step_b
-    let cm_step_mv = vecmax(cm_steps)
+    let cm_alternation_mv = vecmax(cm_steps)
+    let cm_step_mv = abs(cm2 - cm0) * 1e3
     if cm_step_mv <= 1
       let settled = 1
       let passes = 2
@@ -245,7 +250,7 @@ if chosen >= 0
       meas tran vg_end find vgcm at=$&before
       meas tran out_end find ocm at=$&before
       meas tran cmfb_end find v(xint1.xota.cmfb) at=$&before
-      echo "common mode moved $&cm_step_mv mV in a cycle, presetting again"
+      echo "common mode moved $&cm_step_mv mV over two cycles, presetting again"
       alterparam vg_preset = $&vg_end
       alterparam out_preset = $&out_end
       alterparam cmfb_preset = $&cmfb_end
@@ -263,11 +268,12 @@ if chosen >= 0
   let vg_cm_v = cm2
   print vg_cm_v
   print cm_step_mv
+  print cm_alternation_mv
   if settled
     let vref_v = vin_known * dac_step / input_step
     print vref_v
   else
-    echo "vref_v not measured: the common mode moved more than 1 mV in a measured cycle"
+    echo "vref_v not measured: the common mode moved more than 1 mV between cycles of the same bit"
   end
 
   * Check OTA1's tail headroom over the measured cycles

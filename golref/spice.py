@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import threading
+import tomllib
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -29,12 +30,21 @@ def corner():
     }
 
 
+def signoff_options(config=ROOT / "signoff" / "golref.toml"):
+    """The simulator options that signoff puts in every header, so that hand runs match it."""
+    options = tomllib.loads(Path(config).read_text()).get("spice", {}).get("options")
+    if not options:
+        raise SimulationError(f"{config} gives no [spice] options")
+    return options
+
+
 def header_lines(point):
     """Model and corner lines: signoff's header, or the typical corner for a run by hand."""
     if point["header"]:
         return [f".include {point['header']}"]
     models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
     return [
+        f".option {signoff_options()}",
         f".lib {models}/cornerMOSlv.lib mos_tt",
         f".lib {models}/cornerRES.lib res_typ",
         f".lib {models}/cornerCAP.lib cap_typ",

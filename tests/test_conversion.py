@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from golref import calibration, conversion, convergence, waveform
+from golref import calibration, conversion, convergence, spice, waveform
 
 VDD = 1.2
 
@@ -172,3 +172,15 @@ def test_convergence_step_ignores_a_constant_offset():
     moved = u1.copy()
     moved[2:] += 118e-6
     assert convergence.step_pct_fs((u1, u1, t), (moved, u1, t)) == pytest.approx(0.05, rel=1e-2)
+
+
+def test_hand_header_carries_the_signoff_options():
+    point = spice.corner() | {"header": None}
+    assert ".option reltol=1e-4" in spice.header_lines(point)
+
+
+def test_signoff_options_missing_fail(tmp_path):
+    config = tmp_path / "golref.toml"
+    config.write_text("[library]\ncells = []\n")
+    with pytest.raises(spice.SimulationError):
+        spice.signoff_options(config)

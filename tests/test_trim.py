@@ -93,7 +93,7 @@ def test_sweep_times_oscillator_at_tick():
 def test_decks_at_signoff_tolerances():
     print("sweep deck at reltol 1e-4, chgtol 1e-16, trap")
     text, _ = trim.sweep_deck(POINT, [0])
-    option = next(line for line in text.splitlines() if line.startswith(".option"))
+    option = next(line for line in text.splitlines() if line.startswith(".option") and "method=" in line)
     assert "method=trap" in option and "reltol=1e-4" in option and "chgtol=1e-16" in option
     assert "rshunt" not in text and "gear" not in text
 
