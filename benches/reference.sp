@@ -11,9 +11,10 @@ XBIAS avdd vss ibias ib_ota1 ib_ota2 ib_delay golref_bias
 XVCM avdd vss vcm golref_vcm
 
 * Measured cycles
-* Cycles 0 and 1 let the preset common mode settle. Cycle 2 carries the bit high, cycle 3 the
-* bit low, and cycle 4 the bit high with the known input.
-.param first=2
+* Cycles 0 to 5 let the preset common mode settle, because in mismatch samples at slow it lies
+* up to about 12 mV from the preset and closes about 30% of the gap a cycle. Cycle 6 carries the
+* bit high, cycle 7 the bit low, and cycle 8 the bit high with the known input.
+.param first=6
 .param vin_known=0.5
 .csparam first={first}
 .csparam vin_known={vin_known}
@@ -233,7 +234,7 @@ if chosen >= 0
 
     * Check the common mode over cycles of the same bit
     * A mismatch between the DAC's two polarities makes the common mode alternate with the bit by
-    * about a millivolt, so the settling check compares cycles 0 and 2, which both carry the bit
+    * about a millivolt, so the settling check compares cycles 6 and 8, which both carry the bit
     * high. Their whole difference must stay within 1 mV, which is stricter than 1 mV a cycle for
     * any common mode that is still moving one way.
     let cm_step_a = abs(cm1 - cm0) * 1e3

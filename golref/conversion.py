@@ -210,8 +210,11 @@ Xframe_load frame_buf frame load_vdd 0 sg13g2_inv_1
 * Damped trapezoidal steps, as in the reference deck.
 .options method=trap xmu=0.4 chgtol=1e-16 reltol={reltol:g}
 .save {vectors}
+
+* Steps of at most 5 ns, because after 50 ns steps through a quiet phi2 the first step at a clk
+* rise failed down to the smallest step (at 34.0 us at typical); the limit costs no CPU here.
 .control
-tran 50n {stop_ns}n
+tran 50n {stop_ns}n 0 5n
 wrdata {output} {vectors}
 .endc
 .end
