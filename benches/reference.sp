@@ -278,8 +278,10 @@ if chosen >= 0
   end
 
   * Check OTA1's tail headroom over the measured cycles
+  * span is set before the last tran, so it lies in another plot and is taken afresh here.
   let from = first * 1e-6
-  meas tran tail_max max v(xint1.xota.tail) from=$&from to=$&span
+  let until = (first + 3.45) * 1e-6
+  meas tran tail_max max v(xint1.xota.tail) from=$&from to=$&until
   meas tran supply find v(avdd) at=$&from
   let tail_vds_min_v = supply - tail_max
   print tail_vds_min_v

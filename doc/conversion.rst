@@ -23,14 +23,19 @@ Reference and frame
 -------------------
 
 benches/reference.sp runs at the found code (its ``.param trim_code`` line is rewritten) and
-gives ``vref_v``. The frame deck then runs the whole converter with the controller's outputs
-replayed from the RTL as sources through the controller's own kit buffers, and the bitstream is
-decoded by second-order counting. The supplies ramp from 0 V in 1 us and rst_n is released 20 us
+gives ``vref_v``. Beside it, on a second core, the frame deck runs the whole converter with the
+controller's outputs replayed from the RTL as sources through the controller's own kit buffers,
+and the bitstream is decoded by second-order counting. Each run's CPU time is its own ngspice
+process's. A reference run that stops on a time step too small runs once more with its measured
+transients held to 2 ns steps. A hand run takes the simulator options of signoff/golref.toml,
+as a sign-off run does. The supplies ramp from 0 V in 1 us and rst_n is released 20 us
 later, once the virtual-ground common mode has settled, because the operating point of the whole
 converter at full supply found no solution at slow.
 
 The bit and frame outputs each drive a kit inverter on its input pin, supplied from its own
-source (load_vdd), so the power figure counts only avdd and dvdd.
+source (load_vdd), so the power figure counts only avdd and dvdd. The frame deck, like the
+calibration deck, limits the time step to 5 ns, because without the limit the step grew to 50 ns
+through the quiet end of phi2 and the first step at a later clk rise failed down to nothing.
 
 .. list-table::
    :header-rows: 1

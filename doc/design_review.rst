@@ -136,8 +136,10 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - serious
      - In oscillator mode the emitter switches follow a clock-derived window (clk rise + 20 ns to clk
        fall - 10 ns) while the avdd switch is open, break before make.
-     - The oscillator-mode window in golref_phases; ``make calibration`` prints the avdd current in
-       oscillator mode and the common mode's change a cycle (pending: ``calibration_run``).
+     - ``make calibration`` at typical (hand run, doc/attempts/calibration_then_frame.rst): 92.4 uA
+       from avdd in oscillator mode against 89.8 uA in conversion, so the short is gone. The common
+       mode still steps 4.2 mV in the first conversion cycle against 1 mV: pending
+       (``calibration_run``).
    * - FC5
      - The one-shot threshold was an inverter's trip point. t fell 4.4% from -40 to 85 C at slow, and
        its mismatch left about 1.3 ns sigma of t between the one-shots.
@@ -202,4 +204,6 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - With the emitter switches held open in oscillator mode, the common mode drains toward 0 V.
      - moderate
      - The clock-derived emitter window of FC4.
-     - As FC4 (pending: ``calibration_run``).
+     - ``make calibration`` at typical: the common mode stays at 0.676 to 0.693 V through oscillator
+       mode, about 10 mV above its conversion value, instead of draining; the 4.2 mV step of the
+       first conversion cycle is pending (``calibration_run``).

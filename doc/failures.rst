@@ -245,6 +245,21 @@ Calibration run crawled at its first clk edge
   at code 0 and sets the code together with osc, as the controller's search does, and the first
   microsecond takes about two CPU minutes.
 
+Hand runs at the simulator's default reltol
+  signoff puts the configuration's simulator options (reltol 1e-4) into every header, but the
+  header that the commands write for a run by hand did not, so ``make convert`` ran the reference
+  deck at reltol 1e-3. It stopped on a time step too small at 2.2 us at typical, and its step-
+  limited rerun left the common mode moving by about 100 mV a cycle. The hand header now reads the
+  options from signoff/golref.toml, and a unit test checks it.
+
+Frame stopped at a clk rise after a quiet phi2
+  At typical and code 32 the frame deck stopped with a time step too small at the clk rise at
+  34.0 us (reltol 1e-4), and at 36.0 us at reltol 1e-5. In both the step had grown to its 50 ns
+  limit through the quiet end of phi2, and every retry of the first step after the clk edge failed
+  down to 6e-20 s, naming an A device. The same deck with a 5 ns step limit ran on past both
+  instants at the same CPU rate (39.6 s a simulated us against 39.5 without it), so the frame and
+  calibration decks now limit the step to 5 ns. A 2 ns limit cost 43 s a us.
+
 Controller
 ----------
 
@@ -263,9 +278,25 @@ Start-up missed at typical and fast after the rebuild
   feedback went from 4.2 um to 3.8 um, which leaves 2.8, 0.3 and 0.5 mV at typical, slow and fast
   and settles in 6.45, 6.45 and 5.45 us (signoff sim, startup). 3.4 um overshot to 10.5 mV at fast.
 
-Common mode unsettled at the hot end and in mismatch samples
+Common mode unsettled at the hot end
   With the settled reference and drift decks, the virtual-ground common mode still moves 4.4 mV a
-  cycle at typical and 85 C, 4 to 38 mV at slow from 27 C up, and more than 1 mV in 24 of 30
-  mismatch samples at slow and -40 C, so those runs print no figure. The common mode rises to
-  0.86 V at 85 C, where OTA1's PMOS input pair has little tail headroom left. Open: OTA1 must hold
-  its tail over the measured common mode, or the design must hold the common mode.
+  cycle at typical and 85 C and 4 to 38 mV at slow from 27 C up, so those runs print no figure.
+  The common mode rises to 0.86 V at 85 C, where OTA1's PMOS input pair has little tail headroom
+  left. Open: OTA1 must hold its tail over the measured common mode, or the design must hold the
+  common mode.
+
+OTA1's tail headroom read over the wrong window
+  The reference deck ended the window of its tail measure at a vector set before its last
+  transient. ngspice keeps such a vector in the plot where it was set, so a run with a fixed code
+  failed the measure, and a run that searched its code read the value set before its first
+  transient and measured over a window that ended before it began. The tail headroom figures
+  recorded before this fix are therefore not valid. The window end is now set after the transient.
+
+Mismatch samples read as unsettled
+  In 24 of 30 mismatch samples at slow and -40 C the reference deck printed no Vref_eq, because the
+  common mode moved more than 1 mV from one measured cycle to the next. Two samples rerun by hand
+  showed why. A mismatch between the DAC's two polarities makes the common mode alternate with the
+  bit by 0.5 to 5 mV, which the check read as settling, and the common mode of a sample lies up to
+  about 12 mV from the preset and closes only about 30% of the gap a cycle, so two settling cycles
+  were too few. The deck now settles for six cycles and compares the two measured cycles that carry
+  the bit high, whose whole difference must stay within 1 mV.

@@ -34,3 +34,35 @@ The run fails on both counts, as the design review's fourth finding on the first
 with dc toggling every t while pre_b holds the left plates at avdd, avdd is shorted through the
 precharge switch and the npn devices. It must be run again once golref_phases drives the emitter
 switches from the clock-derived window in oscillator mode.
+
+Run on the rebuilt blocks
+-------------------------
+
+The same command was run again with golref_phases driving the emitter switches from the clock
+window in oscillator mode (schematic, typical, code 32, project commit 216ec46, hand run). The
+run now releases the controller at 20 us, runs oscillator mode from 20 to 28 us, two reset cycles
+and four conversion cycles. It took 1645 CPU s for 34.5 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - mean avdd current in oscillator mode
+     - 92.4 uA
+   * - mean avdd current over the 4 conversion cycles
+     - 89.8 uA
+   * - virtual-ground common mode before oscillator mode, in it, and at the end of the reset cycles
+     - 0.61 to 0.63 V, 0.676 to 0.693 V, and 0.6705 V
+   * - its change in each conversion cycle
+     - -4.202, +0.635, -0.742, -0.293 mV
+   * - vg_cm_step_mv (limit 1 mV)
+     - 4.202
+
+Calibration no longer loads avdd: it draws 2.6 uA more than conversion, which is the delay
+generator's second one-shot. The common mode stays within about 15 mV of its conversion value
+through oscillator mode, as the clock window intends, but it sits about 10 mV high, and the two
+reset cycles do not take all of it out, so the first conversion cycle still moves it by 4.2 mV.
+From the second cycle on it moves less than 1 mV a cycle. The run therefore still fails its
+1 mV check, and the fix (a clock window that leaves the common mode at its conversion value, or
+reset cycles that settle it) is open.

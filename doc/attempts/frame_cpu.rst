@@ -59,6 +59,40 @@ Attempts
    blocks, about 50 in the controller's kit output buffers and 104 npn13G2 instances. A whole frame
    at this rate is about 2.9 CPU hours.
 
+4. The same frame deck at typical and code 32 with ngspice's KLU solver in place of Sparse 1.3
+   (``.options klu``), run by hand for 7 us beside the unchanged deck: 38.5 CPU s a simulated us
+   against 39.5, within the machine's scatter. The solver is not where the time goes.
+
+Where the time goes
+-------------------
+
+The unchanged deck was run by hand for 24 us at typical (code 32, released at 20 us) with
+``rusage all`` (schematic, reltol 1e-4, one core of a loaded machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - CPU time
+     - 903 s, 37.6 s a simulated us
+   * - matrix load (device evaluation)
+     - 755 s, 84%
+   * - LU factor and solve
+     - 102 s, 11%
+   * - circuit equations
+     - 2640
+   * - Newton iterations
+     - 143 417, 5976 a simulated us, 6.3 ms each
+   * - accepted and rejected time points
+     - 30 169 and 12 719, 1257 accepted a simulated us
+
+The time points of one clocked cycle fall in four bursts: about 390 at clk rise, 190 at the
+precharge end, 280 at the end of phi_dc and 350 at clk fall, and fewer than 50 in the rest of the
+cycle. Nearly all the CPU time is device evaluation at about 4.75 Newton iterations for each
+accepted point. Reaching the 7 s a us target needs both fewer points in each burst and about half
+the devices, and none of the attempts above found either.
+
 What stands
 -----------
 

@@ -304,3 +304,31 @@ set for it, by a factor of 8 to 11. Each one-shot end and each burst of phase ed
 300 time points, because every gate of a chain switches at its own instant inside the burst, the
 co-simulation adds time points of its own, and an iteration costs 2.3 to 2.8 ms with about 210 MOS
 and 22 rppd in the deck.
+
+Trim bench at every corner
+--------------------------
+
+The trim bench's code-override step (golref.trim, codes 0 and 63 loaded through trim_load into
+the controller co-simulated with golref_delay and golref_phases, 20 us) was run by hand at each
+corner, with the corner sections of the kit in a header of its own (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t(0) (ns)
+     - t(63) (ns)
+   * - typical
+     - 42.45
+     - 349.80
+   * - slow
+     - 51.16
+     - 418.60
+   * - fast
+     - 35.18
+     - 285.60
+
+The target of 200 ns lies inside the range at every corner. A whole co-simulated search was then
+started at fast (``make trim`` with the fast header). It reached 72 of its 502 us in 59 CPU
+minutes, about 49 CPU s a simulated us on a machine with every core busy, which points to about
+7 hours for the search, and it was stopped.
