@@ -215,7 +215,8 @@ foreach end_celsius -40 85
         save v(temperature) v(u1p) v(u1n) v(xint1.vgp) v(xint1.vgn) v(rp) v(dc) v(xint1.xota.cmfb)
         + v(xint1.xdac.lefta) v(xint1.xdac.leftb) v(xint1.xdac.leftc)
         let span = (first + 3.45) * 1e-6
-        tran 50n $&span
+        * Steps of at most 5 ns, as in the reference deck.
+        tran 50n $&span 0 5n
 
         * Sample u1 and the virtual-ground common mode in phi1
         let u = v(u1p) - v(u1n)

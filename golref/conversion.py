@@ -131,7 +131,7 @@ def reference(point, code, folder, usage=None):
         # its measured transients held to 2 ns steps, which only adds accuracy.
         if "timestep too small" not in (Path(folder) / "reference.log").read_text(errors="replace").lower():
             raise
-        limited, count = re.subn(r"(?m)^(\s*tran 50n \$&span)\s*$", r"\1 0 2n", deck)
+        limited, count = re.subn(r"(?m)^(\s*tran 50n \$&span)(\s+0\s+\S+)?\s*$", r"\1 0 2n", deck)
         if not count:
             raise
         print("reference: stopped on a tiny step, running again with a 2 ns step limit", flush=True)
