@@ -170,9 +170,11 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - A DAC core of 104 separate npn devices, a phase generator of hand-sized transistors switching in
        three bursts a cycle, a comparator clocked from a phase edge, a one-shot that fires once, and
        sign-off tolerances in every deck.
-     - doc/attempts/frame_cpu.rst: 40 CPU s a simulated us with the revised blocks against 95; still six
-       times the target, so the conversion and trim benches stay out of CI (pending rows with the
-       measured rates).
+     - doc/attempts/frame_cpu.rst: 38 to 40 CPU s a simulated us with the revised blocks against 95;
+       still six times the target after four recorded attempts, with 84% of the time in device
+       evaluation, so the conversion and trim benches stay out of CI (pending rows with the measured
+       rates). At sign-off tolerances the frame still stopped on a tiny step at a clk rise (34.0 us at
+       typical) until its step was limited to 5 ns (doc/failures.rst).
    * - FC9
      - The window counters are gated from the clk domain, cal_error stays high after a successful
        retry, and INT2 reaches 0.53 V a side at 0.8 FS and 1.08 V.

@@ -37,3 +37,32 @@ the reset cycles do not clear u1. u1 is 5.66 mV at reltol 1e-4 and 5.17 mV at 1e
 just after clr falls, and swings by about 10 mV from cycle to cycle during reset. A u1 state left
 at the start of a frame acts as an input charge in the first cycle, so it must be cleared in
 reset before this check can pass.
+
+Rebuilt blocks, 20 cycles
+-------------------------
+
+The check was run again on the rebuilt blocks for the whole 20 cycles: the frame deck at typical
+and code 32 with the 5 ns step limit, released at 20 us, run by hand at reltol 1e-4 (1770 CPU s
+for 46 us) and at reltol 1e-5 (3433 CPU s, on a loaded machine), then compared as follows::
+
+    python3 -m golref.convergence --saved RELTOL_1E-4_FOLDER RELTOL_1E-5_FOLDER
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest difference over 20 cycles
+   * - u1
+     - 0.0166% of FS (39 uV of u1)
+   * - u2
+     - 0.0929% of FS (110 uV of u2 at cycle 19, growing)
+   * - t
+     - 0.0002% of FS (199.73 ns in both)
+   * - u1 step a cycle
+     - 0.0021% of FS
+
+Both runs gave the same bits. The reset now leaves the same u1 in both runs (7 uV apart after
+the first cycle, against 0.49 mV before), but the charge of each bit-high cycle differs by about
+4.6 uV of u1, and u2 integrates that difference, so u2 is 110 uV apart after 20 cycles. The check
+refers a u2 difference to the input as if it arose in one cycle, and by that measure it fails
+(0.093% against 0.05%). The charge moved each cycle agrees within 0.002% of FS.
