@@ -290,7 +290,9 @@ OTA1's tail headroom read over the wrong window
   transient. ngspice keeps such a vector in the plot where it was set, so a run with a fixed code
   failed the measure, and a run that searched its code read the value set before its first
   transient and measured over a window that ended before it began. The tail headroom figures
-  recorded before this fix are therefore not valid. The window end is now set after the transient.
+  recorded before this fix are therefore not valid. The window end is now set after the transient,
+  and the deck reads 0.141 V at typical, 0.132 V at fast and 0.169 to 0.175 V over the mismatch
+  samples at slow.
 
 Mismatch samples read as unsettled
   In 24 of 30 mismatch samples at slow and -40 C the reference deck printed no Vref_eq, because the
@@ -299,4 +301,6 @@ Mismatch samples read as unsettled
   bit by 0.5 to 5 mV, which the check read as settling, and the common mode of a sample lies up to
   about 12 mV from the preset and closes only about 30% of the gap a cycle, so two settling cycles
   were too few. The deck now settles for six cycles and compares the two measured cycles that carry
-  the bit high, whose whole difference must stay within 1 mV.
+  the bit high, whose whole difference must stay within 1 mV. One sample then stopped on a tiny step
+  in its longer transient, so the measured transient is limited to 5 ns steps as in the frame. In
+  the next CI run all 30 samples settled in one pass (0.01 to 0.29 mV) and the spread row was met.

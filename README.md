@@ -2,7 +2,7 @@
 
 golref is a self-calibrating incremental delta-sigma monitor ADC for IHP SG13G2. It converts one differential monitor voltage into a 15-bit code against an equivalent reference near 1.18 V, and it needs no reference buffer and no decoupling capacitor. The bandgap is built into the first integrator. Capacitors precharged to avdd discharge for a fixed time t through diode-connected npn13G2 devices, and their PTAT and CTAT charges are dumped straight into the integrator's virtual ground. A controller calibrates t to 200 ns at start-up with an RC delay generator.
 
-Every block is on transistors and the whole converter converts on the schematic: the first 20 cycles of a frame give the expected ones density at typical and slow. A whole 258 us frame still costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run.
+Every block is on transistors and the whole converter converts on the schematic: the first 20 cycles of a frame give the expected ones density at typical and slow. A whole frame still costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run.
 
 ## Design
 
@@ -63,7 +63,7 @@ The project needs the `signoff` command of this machine (the project's sign-off)
     bash .ci/run
     make convert
 
-`make convert` takes about 3 CPU hours, nearly all of it in the frame. `make convert CYCLES=20` stops the frame after 20 conversion cycles (about 20 CPU minutes) and prints the ones density and the CPU rate instead of a code. doc/conversion.rst describes the conversion bench and its related runs (`make convergence`, `make calibration`, `make oscillator`), and `make trim` runs the co-simulated trim search.
+`make convert` takes about 3 hours on two cores: the frame runs on one core for nearly all of it, and the reference deck beside it on the other. `make convert CYCLES=20` stops the frame after 20 conversion cycles (about 30 CPU minutes) and prints the ones density and the CPU rate instead of a code. doc/conversion.rst describes the conversion bench and its related runs (`make convergence`, `make calibration`, `make oscillator`), and `make trim` runs the co-simulated trim search.
 
 Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
@@ -79,23 +79,26 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | OTA2 common-mode phase margin | at least 45 deg | 79.4 | 88.2 | 69.2 | CI run, ota2_loop |
 | OTA1 loaded DC gain | | 78.7 dB | 79.1 dB | 75.6 dB | signoff sim, ota1_loop |
 | Start-up, supply ramp to both output common modes within 10 mV | at most 20 us | 6.45 us | 6.45 us | 5.45 us | CI run, startup |
-| Trim code found by the deck's own search | | 32 | 25 | 41 | signoff sim, reference (slow: the CI run's drift deck at -40 C) |
-| t at that code, conversion mode | | 200.34 ns | 199.40 ns | 199.55 ns | as above |
-| Vref_eq at the searched code | | 1.1726 V | 1.1807 V (1.1763 to 1.1862 V over the 6 settled mismatch samples of the CI run's reference bench) | 1.1574 V | as above |
-| Virtual-ground common mode's change a measured cycle | at most 1 mV | 0.62 mV | 0.78 mV nominal; above 1 mV in 24 of 30 mismatch samples | 0.46 mV | as above |
-| OTA1's lowest tail VDS (design review FC3) | at least 0.1 V | 0.140 V | 0.171 V | 0.132 V | signoff sim, reference (slow: commit 55edf8b, before the replica diode of OTA1 changed) |
+| Trim code found by the deck's own search | | 32 | 20 to 28 over 30 mismatch samples | 41 | signoff sim, reference (slow: the CI run's reference bench) |
+| t at that code, conversion mode | | 199.70 ns | 194.8 to 201.2 ns | 198.99 ns | as above |
+| Vref_eq at the searched code | | 1.1726 V | 1.1736 to 1.1888 V, mean 1.1810 V | 1.1574 V | as above |
+| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | 0.0038 (3 sigma 1.13%) | | CI run, reference |
+| Virtual-ground common mode's change between the measured cycles with the bit high | at most 1 mV | 0.08 mV | 0.01 to 0.29 mV | 0.02 mV | as above |
+| OTA1's lowest tail VDS over the measured cycles (design review FC3) | at least 0.1 V | 0.141 V | 0.169 to 0.175 V | 0.132 V | as above |
 | Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.2011 V | 1.0809 V | 1.3214 V | as above |
-| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure (85 C point unsettled) | no figure (27 and 85 C unsettled) | 43.0 ppm/C | CI run, drift |
-| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | no figure (24 of 30 samples unsettled) | | CI run, reference |
-| t at trim code 0 | at most 200 ns | 42.56 ns | 51.29 ns | 35.29 ns | hand deck of golref_delay and golref_phases (doc/attempts/timing_blocks.rst) |
-| t at trim code 63 | at least 200 ns | 349.81 ns | 418.52 ns | 285.59 ns | hand deck, as above |
-| t at code 32 held, -40 to 85 C | within 2.5% | 2.24% | 2.32% | 1.95% | hand deck, as above |
+| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure (85 C point unsettled) | no figure (27 and 85 C unsettled) | 43.1 ppm/C | CI run, drift |
+| t at trim code 0 | at most 200 ns | 42.45 ns | 51.16 ns | 35.18 ns | trim bench's code-override step, hand runs at commit 216ec46 (doc/attempts/timing_blocks.rst) |
+| t at trim code 63 | at least 200 ns | 349.80 ns | 418.60 ns | 285.60 ns | as above |
+| t at code 32 held, -40 to 85 C | within 2.5% | 2.24% | 2.32% | 1.95% | hand deck of golref_delay and golref_phases (doc/attempts/timing_blocks.rst) |
 | t at code 32 held, 1.08 to 1.32 V | within 1% | 1.14% | 1.25% | 1.13% | hand deck, as above (missed) |
-| Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs at commit 9c5bdea (doc/attempts/frame_cpu.rst) |
-| Supply power, avdd and dvdd, first 20 frame cycles | at most 150 uW at typical | 110.6 uW | 85.4 uW | | hand frame runs, as above |
-| Quiet dvdd current and frame drop, first 20 frame cycles | at most 1 uA and 10 mV | 0.005 uA, 0.04 mV | 0.000 uA, 0.02 mV | | hand frame runs, as above |
+| Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs (doc/attempts/frame_cpu.rst); typical again with the 5 ns step limit at commit 1100a2e, same bits |
+| Supply power, avdd and dvdd, first 20 frame cycles | at most 150 uW at typical | 110.6 uW | 85.4 uW | | as above |
+| Quiet dvdd current and frame drop, first 20 frame cycles | at most 1 uA and 10 mV | 0.006 uA, 0.04 mV | 0.000 uA, 0.02 mV | | as above |
+| u1, u2 and t, first 20 frame cycles, reltol 1e-4 against 1e-5 | within 0.05% of FS | u1 0.017%, u2 0.093%, t 0.0002% | | | hand runs of the convergence check (doc/attempts/convergence_typical.rst), missed on u2 |
+| Mean avdd current, oscillator mode against conversion | no more than conversion plus the delay generator | 92.4 uA against 89.8 uA | | | `make calibration`, commit 216ec46 (doc/attempts/calibration_then_frame.rst) |
+| Common mode's change in each of the first conversion cycles after calibration | at most 1 mV | 4.2 mV in the first, then below 0.8 mV | | | as above, missed |
 
-The conversion rows (conversion_typical, conversion_corners, power) have no figure from a whole frame yet, and the trim rows no figure from a whole co-simulated search; signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 292 CPU s (commit d09ef26), and the reference deck found the same code by its own search.
+The conversion rows (conversion_typical, conversion_corners, power) have no figure from a whole frame yet, and trim_search none from a whole co-simulated search; signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 327 CPU s (commit 13c8a23), and the reference deck found the same code by its own search. At that code the reference deck run by hand reads 1.17259 V in 233 CPU s.
 
 ## CPU time
 
@@ -104,14 +107,17 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | Bench | In CI | CPU at slow | Run |
 |---|---|---|---|
 | ota1_loop, ota2_loop | yes | 2 to 3 s | signoff sim |
-| reference, one mismatch sample (code search and one or two measuring passes) | yes, 30 samples | 7.8 to 12.6 minutes | CI run |
-| drift (code search at each end, three temperatures from each end) | yes | 39 minutes | CI run |
-| startup (25 us of the whole converter) | yes | 17 minutes | CI run |
-| conversion, frame only | no | about 40 s a simulated us, about 3 hours a 282 us run | hand runs of 20 cycles, doc/attempts/frame_cpu.rst |
-| conversion, code search (six oscillator transients) | no | 292 s at typical | make convert, commit d09ef26 |
-| trim search, co-simulated | no | 29 to 40 s a simulated us, 4 to 5.6 hours a corner | doc/attempts/timing_blocks.rst |
+| reference, one mismatch sample (code search and one measuring pass of 9.45 us) | yes, 30 samples | 7.9 to 11.9 minutes | CI run |
+| drift (code search at each end, three temperatures from each end) | yes | 37 minutes (41 at fast, 60 at typical) | CI run |
+| startup (25 us of the whole converter) | yes | 14.5 minutes | CI run |
+| conversion, frame only | no | about 37 to 40 s a simulated us at typical and slow, about 3 hours a 282 us run | hand runs, doc/attempts/frame_cpu.rst |
+| conversion, code search (six oscillator transients) | no | 327 s at typical | make convert, commit 13c8a23 |
+| conversion, reference deck at a fixed code | no | 233 s at typical | hand run, commit 7e2af73 |
+| trim search, co-simulated | no | 29 to 49 s a simulated us, about 4 to 7 hours a corner | doc/attempts/timing_blocks.rst |
+| make calibration (34.5 us) | no | 1645 s at typical | hand run, commit 216ec46 |
+| make convergence (46 us at reltol 1e-4 and 1e-5) | no | 1770 s and 3433 s at typical | hand runs |
 
-One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 71 minutes of wall time and 467 minutes of CPU, with the sign-off's spec check at 70.5 minutes (commit 3679935). That is over the 60-minute aim: the 30 reference samples take 319 CPU minutes because most of them measure twice, and the drift bench holds three cores for 39 to 46 minutes.
+One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 65 minutes of wall time and 392 minutes of CPU (commit 7e2af73). Two other single-thread simulations shared the machine for most of that run, so it is an upper bound. The 30 reference samples take about 290 CPU minutes and the drift bench holds three cores for 37 to 60 minutes, which keeps CI just above the 60-minute aim.
 
 ## Documents
 
