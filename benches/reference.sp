@@ -235,8 +235,8 @@ if chosen >= 0
 
     * Check the common mode over cycles of the same bit
     * A mismatch between the DAC's two polarities makes the common mode alternate with the bit by
-    * about a millivolt, so the settling check compares cycles 6 and 8, which both carry the bit
-    * high. Their whole difference must stay within 1 mV, which is stricter than 1 mV a cycle for
+    * up to a few millivolts, so the settling check compares cycles 6 and 8, which both carry the
+    * bit high. Their whole difference must stay within 1 mV, which is stricter than 1 mV a cycle for
     * any common mode that is still moving one way.
     let cm_step_a = abs(cm1 - cm0) * 1e3
     let cm_step_b = abs(cm2 - cm1) * 1e3
