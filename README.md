@@ -117,7 +117,7 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | make calibration (34.5 us) | no | 1645 s at typical | hand run, commit 216ec46 |
 | make convergence (46 us at reltol 1e-4 and 1e-5) | no | 1770 s and 3433 s at typical | hand runs |
 
-One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 65 minutes of wall time and 392 minutes of CPU (commit 7e2af73). Two other single-thread simulations shared the machine for most of that run, so it is an upper bound. The 30 reference samples take about 290 CPU minutes and the drift bench holds three cores for 37 to 60 minutes, which keeps CI just above the 60-minute aim.
+One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 63 minutes of wall time and 399 minutes of CPU and ended SIGNOFF OPEN (commit 7e6a378). A conversion frame ran beside it on one core, so the time is an upper bound. The CI run of the figures above (commit 7e2af73, the same benches with the spread row still listed) took 65 minutes and 392 CPU minutes beside two other simulations. The 30 reference samples take about 290 CPU minutes and the drift bench holds three cores for 37 to 60 minutes, which keeps CI just above the 60-minute aim.
 
 ## Documents
 
