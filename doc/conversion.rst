@@ -64,6 +64,34 @@ means that a load or a driver fights on dvdd.
 ``--cycles N`` stops the frame after N conversion cycles. It prints the CPU rate and the ones
 density but no code. ``--code K`` skips the search and loads code K.
 
+Conversion at typical
+---------------------
+
+One whole ``make convert`` was run at typical (schematic, hand run). The search kept code 32
+after six oscillator transients (t(32) 200.38 ns, 327 CPU s). The frame, generated at project
+commit 13c8a23, ran 282 us in 10 324 CPU s (36.6 s a simulated us). The reference deck of that
+first run failed on the tail measure described in doc/failures.rst, so the command was run again
+at commit 49fdfb6. It found the same code, reused the unchanged frame, read Vref_eq = 1.17259 V
+at code 32 in 207 CPU s, and exited cleanly with the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 24775
+   * - expected_code
+     - 24767.5
+   * - error_pct_fs
+     - 0.046 (limit 0.2 at typical)
+   * - power_uw
+     - 110.64
+   * - quiet_dvdd_ua
+     - 0.006
+   * - frame_drop_mv
+     - 0.13
+
 Related runs
 ------------
 

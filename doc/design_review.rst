@@ -166,8 +166,8 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - Loads in the kit's pin order on a supply of their own. The conversion bench fails on a quiet
        dvdd current above 1 uA or a frame output more than 10 mV below dvdd.
      - Net test over every deck and subcircuit (tests/test_netcheck.py); the conversion command's quiet
-       dvdd and frame checks (20-cycle frame at typical: 0.005 uA, 0.04 mV, hand run); power row
-       (pending: conversion bench).
+       dvdd and frame checks (whole frame at typical: 0.006 uA, 0.13 mV, make convert); power
+       110.64 uW at typical from that frame (pending until the conversion bench is in CI).
    * - FC8
      - A frame cost 95 CPU s a simulated us (6.8 hours), and the co-simulated search 23 to 32 s a us.
      - serious

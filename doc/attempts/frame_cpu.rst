@@ -96,7 +96,9 @@ the devices, and none of the attempts above found either.
 What stands
 -----------
 
-The frame misses its 30-minute target by a factor of about six. It converges at sign-off
+One whole frame has now run at typical in ``make convert``: 282 us in 10 324 CPU s, 36.6 s a
+simulated us, with the 5 ns step limit and the machine busy with CI beside it. The frame misses
+its 30-minute target by a factor of about six. It converges at sign-off
 tolerances and converts correctly (0.750 against the 0.755 expected for 0.6 V on 1.18 V), so the
 conversion bench stays out of the sign-off configuration with its rows pending under this measured
 time, and ``make convert`` runs it by hand.

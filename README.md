@@ -2,7 +2,7 @@
 
 golref is a self-calibrating incremental delta-sigma monitor ADC for IHP SG13G2. It converts one differential monitor voltage into a 15-bit code against an equivalent reference near 1.18 V, and it needs no reference buffer and no decoupling capacitor. The bandgap is built into the first integrator. Capacitors precharged to avdd discharge for a fixed time t through diode-connected npn13G2 devices, and their PTAT and CTAT charges are dumped straight into the integrator's virtual ground. A controller calibrates t to 200 ns at start-up with an RC delay generator.
 
-Every block is on transistors and the whole converter converts on the schematic: the first 20 cycles of a frame give the expected ones density at typical and slow. A whole frame still costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run.
+Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24775 for 0.6 V, 0.046% of FS from the code that the reference deck predicts, at 110.6 uW. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run.
 
 ## Design
 
@@ -91,6 +91,8 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | t at trim code 63 | at least 200 ns | 349.80 ns | 418.60 ns | 285.60 ns | as above |
 | t at code 32 held, -40 to 85 C | within 2.5% | 2.24% | 2.32% | 1.95% | hand deck of golref_delay and golref_phases (doc/attempts/timing_blocks.rst) |
 | t at code 32 held, 1.08 to 1.32 V | within 1% | 1.14% | 1.25% | 1.13% | hand deck, as above (missed) |
+| Code for a 0.6 V differential input, one whole frame, calibrated code loaded | within 0.2% of FS of 2^14 (1 + 0.6 V / Vref_eq) at typical | 24775 against 24767.5, 0.046% of FS | | | `make convert` at commit 49fdfb6, reusing the frame generated at 13c8a23 (282 us in 10 324 CPU s) |
+| Supply power, avdd and dvdd, over the 256 conversion cycles | at most 150 uW at typical | 110.64 uW | | | as above |
 | Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs (doc/attempts/frame_cpu.rst); typical again with the 5 ns step limit at commit 1100a2e, same bits |
 | Supply power, avdd and dvdd, first 20 frame cycles | at most 150 uW at typical | 110.6 uW | 85.4 uW | | as above |
 | Quiet dvdd current and frame drop, first 20 frame cycles | at most 1 uA and 10 mV | 0.006 uA, 0.04 mV | 0.000 uA, 0.02 mV | | as above |
@@ -98,7 +100,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | Mean avdd current, oscillator mode against conversion | no more than conversion plus the delay generator | 92.4 uA against 89.8 uA | | | `make calibration`, commit 216ec46 (doc/attempts/calibration_then_frame.rst) |
 | Common mode's change in each of the first conversion cycles after calibration | at most 1 mV | 4.2 mV in the first, then below 0.8 mV | | | as above, missed |
 
-The conversion rows (conversion_typical, conversion_corners, power) have no figure from a whole frame yet, and trim_search none from a whole co-simulated search; signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 327 CPU s (commit 13c8a23), and the reference deck found the same code by its own search. At that code the reference deck run by hand reads 1.17259 V in 233 CPU s.
+The conversion at typical and its power come from one whole `make convert` outside CI; the conversion at the other corners has no whole frame yet, and trim_search no whole co-simulated search. signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 327 CPU s (commit 13c8a23), and the reference deck found the same code by its own search. At that code the reference deck run by hand reads 1.17259 V in 233 CPU s.
 
 ## CPU time
 
@@ -110,7 +112,7 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | reference, one mismatch sample (code search and one measuring pass of 9.45 us) | yes, 30 samples | 7.9 to 11.9 minutes | CI run |
 | drift (code search at each end, three temperatures from each end) | yes | 37 minutes (41 at fast, 60 at typical) | CI run |
 | startup (25 us of the whole converter) | yes | 14.5 minutes | CI run |
-| conversion, frame only | no | about 37 to 40 s a simulated us at typical and slow, about 3 hours a 282 us run | hand runs, doc/attempts/frame_cpu.rst |
+| conversion, frame only | no | about 37 to 40 s a simulated us at typical and slow; the whole 282 us frame at typical took 10 324 s (2.9 hours) | make convert and hand runs, doc/attempts/frame_cpu.rst |
 | conversion, code search (six oscillator transients) | no | 327 s at typical | make convert, commit 13c8a23 |
 | conversion, reference deck at a fixed code | no | 233 s at typical | hand run, commit 7e2af73 |
 | trim search, co-simulated | no | 29 to 49 s a simulated us, about 4 to 7 hours a corner | doc/attempts/timing_blocks.rst |
