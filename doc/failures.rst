@@ -256,9 +256,10 @@ Frame stopped at a clk rise after a quiet phi2
   At typical and code 32 the frame deck stopped with a time step too small at the clk rise at
   34.0 us (reltol 1e-4), and at 36.0 us at reltol 1e-5. In both the step had grown to its 50 ns
   limit through the quiet end of phi2, and every retry of the first step after the clk edge failed
-  down to 6e-20 s, naming an A device. The same deck with a 5 ns step limit ran on past both
-  instants at the same CPU rate (39.6 s a simulated us against 39.5 without it), so the frame and
-  calibration decks now limit the step to 5 ns. A 2 ns limit cost 43 s a us.
+  down to 6e-20 s, naming an A device. The same deck with a 5 ns step limit ran its whole 46 us
+  at 38.5 CPU s a simulated us, against 37.6 for the first 24 us without it, so the frame and
+  calibration decks now limit the step to 5 ns. A 2 ns limit ran at about 43 s a us and was stopped
+  once the 5 ns run had passed 34 us.
 
 Controller
 ----------

@@ -61,7 +61,8 @@ Attempts
 
 4. The same frame deck at typical and code 32 with ngspice's KLU solver in place of Sparse 1.3
    (``.options klu``), run by hand for 7 us beside the unchanged deck: 38.5 CPU s a simulated us
-   against 39.5, within the machine's scatter. The solver is not where the time goes.
+   from 5.5 to 7 us against 39.5 for the unchanged deck from 10.5 to 12 us, within the machine's
+   scatter. The solver is not where the time goes.
 
 Where the time goes
 -------------------

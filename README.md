@@ -93,7 +93,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | t at code 32 held, 1.08 to 1.32 V | within 1% | 1.14% | 1.25% | 1.13% | hand deck, as above (missed) |
 | Code for a 0.6 V differential input, one whole frame, calibrated code loaded | within 0.2% of FS of 2^14 (1 + 0.6 V / Vref_eq) at typical | 24775 against 24767.5, 0.046% of FS | | | `make convert` at commit 49fdfb6, reusing the frame generated at 13c8a23 (282 us in 10 324 CPU s) |
 | Supply power, avdd and dvdd, over the 256 conversion cycles | at most 150 uW at typical | 110.64 uW | | | as above |
-| Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs (doc/attempts/frame_cpu.rst); typical again with the 5 ns step limit at commit 1100a2e, same bits |
+| Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs (doc/attempts/frame_cpu.rst); typical again with the 5 ns step limit (deck of commit 216ec46 with the limit added by hand), 0.750 and 110.6 uW again |
 | Supply power, avdd and dvdd, first 20 frame cycles | at most 150 uW at typical | 110.6 uW | 85.4 uW | | as above |
 | Quiet dvdd current and frame drop, first 20 frame cycles | at most 1 uA and 10 mV | 0.006 uA, 0.04 mV | 0.000 uA, 0.02 mV | | as above |
 | u1, u2 and t, first 20 frame cycles, reltol 1e-4 against 1e-5 | within 0.05% of FS | u1 0.017%, u2 0.093%, t 0.0002% | | | hand runs of the convergence check (doc/attempts/convergence_typical.rst), missed on u2 |
