@@ -212,7 +212,7 @@ Xframe_load frame_buf frame load_vdd 0 sg13g2_inv_1
 .save {vectors}
 
 * Steps of at most 5 ns, because after 50 ns steps through a quiet phi2 the first step at a clk
-* rise failed down to the smallest step (at 34.0 us at typical); the limit costs no CPU here.
+* rise failed down to the smallest step (at 34.0 us at typical); the limit costs about 2% CPU.
 .control
 tran 50n {stop_ns}n 0 5n
 wrdata {output} {vectors}
@@ -267,6 +267,19 @@ def sample_states(table, starts, supply):
     return u1, u2, np.array(widths)
 
 
+def reusable(folder, deck):
+    """An earlier frame run with this deck text, newer than every circuit file that it includes."""
+    folder = Path(folder)
+    done, old = folder / "frame.txt", folder / "frame.sp"
+    if not (done.exists() and old.exists() and old.read_text() == deck):
+        return False
+
+    # The deck names its subcircuits by path, so an edited cell leaves its text unchanged. The
+    # controller's outputs are written into the deck, so an RTL change does change it.
+    sources = (spice.ROOT / "spice").glob("*.spice")
+    return all(done.stat().st_mtime > source.stat().st_mtime for source in sources)
+
+
 def run_frame(point, folder, code, vin=VIN, cycles=FRAME_CYCLES, reltol=RELTOL, states=False, reuse=False):
     """Run the frame deck; the table and the CPU seconds (None when an identical run was reused)."""
     folder = Path(folder)
@@ -274,7 +287,7 @@ def run_frame(point, folder, code, vin=VIN, cycles=FRAME_CYCLES, reltol=RELTOL, 
     deck = deck_with_point(point, frame_deck(point, code, folder, vin, cycles, reltol, states))
     columns = FRAME_COLUMNS + (STATE_COLUMNS if states else [])
     done = folder / "frame.txt"
-    if reuse and done.exists() and (folder / "frame.sp").exists() and (folder / "frame.sp").read_text() == deck:
+    if reuse and reusable(folder, deck):
         print(f"frame: reusing the identical run in {folder}", flush=True)
         return waveform.read_table(done, columns), None
     done.unlink(missing_ok=True)

@@ -184,3 +184,17 @@ def test_signoff_options_missing_fail(tmp_path):
     config.write_text("[library]\ncells = []\n")
     with pytest.raises(spice.SimulationError):
         spice.signoff_options(config)
+
+
+def test_frame_reused_only_when_newer_than_the_cells(tmp_path):
+    print("an identical deck is reused until a circuit file is newer than its run")
+    import os
+    (tmp_path / "frame.sp").write_text("deck")
+    done = tmp_path / "frame.txt"
+    done.write_text("0 0\n")
+    newest = max(path.stat().st_mtime for path in (spice.ROOT / "spice").glob("*.spice"))
+    os.utime(done, (newest + 10, newest + 10))
+    assert conversion.reusable(tmp_path, "deck")
+    assert not conversion.reusable(tmp_path, "other deck")
+    os.utime(done, (newest - 10, newest - 10))
+    assert not conversion.reusable(tmp_path, "deck")
