@@ -11,7 +11,8 @@ module ctrl_search_tb;
     logic [5:0] trim;
     real half_ns [0:63];
     bit known [0:63];
-    integer file, code, status;
+    integer file, code, status, stall_ns;
+    logic running = 1'b0;
     real value;
     string path;
 
@@ -69,14 +70,21 @@ module ctrl_search_tb;
         end
     end
 
+    // hold the oscillator stalled until +stall_ns, if given
+    initial begin
+        if (!$value$plusargs("stall_ns=%d", stall_ns)) stall_ns = 0;
+        #(stall_ns);
+        running = 1'b1;
+    end
+
     // toggle tick each half period of the code in use
     initial forever begin
-        if (osc && known[trim]) begin
+        if (running && osc && known[trim]) begin
             #(half_ns[trim]);
             tick = ~tick;
         end else begin
             tick = 1'b0;
-            @(osc or trim);
+            @(osc or trim or running);
         end
     end
 

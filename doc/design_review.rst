@@ -183,9 +183,11 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - The window counters are gated from the clk domain, cal_error stays high after a successful
        retry, and INT2 reaches 0.53 V a side at 0.8 FS and 1.08 V.
      - minor
-     - Open. Counters in the oscillator's domain with a synchronised gate, cal_error cleared by a
-       successful retry, INT2's coefficients scaled.
-     - Pending (``controller_domains``, ``int2_range``): logic bench and a conversion at 0.8 FS at slow.
+     - The counters count in the oscillator's domain behind a two-flop gate, and a successful retry
+       clears cal_error (rtl/golref_ctrl.sv). INT2's coefficients are not scaled yet.
+     - tests/test_controller.py (a stalled first window, then a clean retry; a stall through both
+       passes; one-shot ends on clk edges). Pending (``int2_range``): a conversion at 0.8 FS at
+       slow. The logic bench's window-edge case waits for the logic bench.
    * - RP1
      - Seven conversion points each ran a 20-minute co-simulated search, and each spread sample and
        drift end would have run one too.
@@ -203,9 +205,11 @@ test or run that covers it. A run named as pending is on the list that CI prints
    * - RP3
      - A clk synchroniser aliases the 200 ns oscillator to about 64 edges a window.
      - serious
-     - Open. The counters count in the oscillator's own domain, the gate is synchronised into it,
-       and the count is read after the gate has closed.
-     - Pending (``controller_domains``): logic bench and trim bench.
+     - The counters count in the oscillator's own domain, the gate crosses into it through two flops
+       on each counting edge, and the count is read three clk cycles after the gate has closed, two
+       periods of the slowest plausible oscillator.
+     - tests/test_controller.py and the conversion command's search, both in Icarus. The
+       co-simulated trim bench has not run a whole search on this controller (``trim_search``).
    * - RP4
      - With the emitter switches held open in oscillator mode, the common mode drains toward 0 V.
      - moderate

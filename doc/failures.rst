@@ -272,6 +272,14 @@ Calibration failed at typical with t(32) at 200.38 ns
   choose between codes k and k+1 are clamped at zero, because an unsigned difference wrapped and
   chose code 33.
 
+Window counters gated from the clk domain
+  The counters ran on tick but took their gate straight from the clk domain, so a one-shot end
+  that met a gate edge could leave a counter half updated, up to 32 counts off. A failed first
+  search that succeeded on its retry also left cal_error high. The gate now crosses into each
+  counting edge's domain through two flops, the count is read three clk cycles after the gate
+  closes, and a successful search clears cal_error. Each window step is three cycles longer, so
+  the search takes 518 us from reset instead of 497.
+
 Start-up missed at typical and fast after the rebuild
   With the revised DAC core and the rebuilt timing blocks, OTA1's output common mode settled 11 mV
   below avdd/2 at typical and 10 mV at fast, so the start-up bench never saw it within 10 mV

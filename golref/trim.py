@@ -25,7 +25,7 @@ PHASES = ("p1 p1b p1a p1ab p2 p2b pre_b rp rp_b dc dc_b xp xpb xn xnb")
 # Controller timing in clk cycles (1 us) after rst_n rises at 3.3 us
 RESET_US = 3.3
 LOAD_SETTLED_US = 9.0
-SEARCH_DONE_US = 500.0
+SEARCH_DONE_US = 521.0
 OVERRIDE_SEGMENT_US = 10.0
 
 # A 5 ns step limit moves t by 0.2 ns at most against 2 ns, a third of one search count.

@@ -26,15 +26,17 @@ module golref_ctrl #(
     localparam logic [11:0] COUNT_MAX = 12'(40 * WINDOW_CYCLES - 1);
 
     localparam int SETTLE_CYCLES = 4;
+    localparam int DRAIN_CYCLES = 3;
     localparam int RESET_CYCLES = 2;
     localparam int FRAME_CYCLES = 256;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         LOAD,
         START,
         CLEAR,
         SETTLE,
         COUNT,
+        DRAIN,
         JUDGE,
         HOLD,
         RUN
@@ -52,21 +54,33 @@ module golref_ctrl #(
 
     assign reset_n = rst_pipe[1];
 
-    // Count ticks on both edges
-    // tick toggles at the end of every one-shot, so both of its edges are counted. The counters
-    // run on tick and are cleared and gated from the clk domain, and read one cycle after the gate
-    // closes so that a tick edge in flight has settled.
+    // Count ticks on both edges, in the oscillator's own domain
+    // tick toggles at the end of every one-shot, so both of its edges are counted. The window
+    // gate crosses into each edge's domain through two flops, so a one-shot end at a window edge
+    // is counted in exactly one window. The count is read in the clk domain DRAIN_CYCLES after the
+    // gate closes, once two oscillator periods at the longest plausible t have passed.
     logic gate, count_clear_n;
+    logic [1:0] rise_gate, fall_gate;
     logic [10:0] rise_count, fall_count;
     logic [11:0] count;
 
     always_ff @(posedge tick or negedge count_clear_n)
-        if (!count_clear_n) rise_count <= '0;
-        else if (gate && rise_count != '1) rise_count <= rise_count + 1'b1;
+        if (!count_clear_n) begin
+            rise_gate <= '0;
+            rise_count <= '0;
+        end else begin
+            rise_gate <= {rise_gate[0], gate};
+            if (rise_gate[1] && rise_count != '1) rise_count <= rise_count + 1'b1;
+        end
 
     always_ff @(negedge tick or negedge count_clear_n)
-        if (!count_clear_n) fall_count <= '0;
-        else if (gate && fall_count != '1) fall_count <= fall_count + 1'b1;
+        if (!count_clear_n) begin
+            fall_gate <= '0;
+            fall_count <= '0;
+        end else begin
+            fall_gate <= {fall_gate[0], gate};
+            if (fall_gate[1] && fall_count != '1) fall_count <= fall_count + 1'b1;
+        end
 
     assign count = {1'b0, rise_count} + {1'b0, fall_count};
 
@@ -160,8 +174,15 @@ module golref_ctrl #(
                     cycles <= cycles + 1'b1;
                     if (cycles == 9'(WINDOW_CYCLES - 1)) begin
                         gate <= 1'b0;
-                        state <= JUDGE;
+                        cycles <= '0;
+                        state <= DRAIN;
                     end
+                end
+
+                // Wait for the gate to close in the oscillator's domain
+                DRAIN: begin
+                    cycles <= cycles + 1'b1;
+                    if (cycles == 9'(DRAIN_CYCLES - 1)) state <= JUDGE;
                 end
 
                 // Judge the window
@@ -230,6 +251,7 @@ module golref_ctrl #(
                         end else begin
                             pending <= upper_nearer ? code + 1'b1 : code;
                             cal_done <= 1'b1;
+                            cal_error <= 1'b0;
                         end
                     end else begin
                         cycles <= (cycles == 9'(RESET_CYCLES + FRAME_CYCLES - 1)) ? '0 : cycles + 1'b1;
