@@ -337,8 +337,8 @@ A whole co-simulated search at every corner was started again (the search step o
 project commit 3ff10f9, one ngspice process a corner with the kit's corner sections in a header of
 its own, schematic) on a machine with five of its eight cores busy. Over the first 12 to 18
 simulated us the searches ran at 36.8 CPU s a us at typical, 33 at slow and 40 at fast, so each
-would need 4.5 to 5.5 hours for its 502 us. They were stopped at 18 us, because no search of that
-length can finish and leave the machine's cores to CI within one working session. This is the third
+would need 4.5 to 5.5 hours for its 502 us. They were stopped at 18 us, because at that rate none
+could finish before CI needed the machine's cores. This is the third
 measurement of the search's rate, and the 30-minute target stays missed by a factor of about 9.
 The search's cost has the same cause as a frame's: about 290 time points at each one-shot end and
 200 to 400 at each clock burst of the phase generator, which keeps clocking the DAC's switches in
