@@ -280,6 +280,13 @@ Window counters gated from the clk domain
   closes, and a successful search clears cal_error. Each window step is three cycles longer, so
   the search takes 518 us from reset instead of 497.
 
+Oscillator deck without an operating point at ss, 1.32 V and -40 C
+  The short oscillator transient, which the conversion command's search runs at each code, applied
+  full supply at time zero. At the crossing of slow transistors with the high supply and the cold
+  end, gmin and source stepping both failed on the undecided latches of the delay and phase
+  generators. The deck now ramps avdd, dvdd and the trim inputs from 0 V in 0.1 us, before the
+  clock starts, and reads the same t(32) of 200.380 ns at typical as before.
+
 Start-up missed at typical and fast after the rebuild
   With the revised DAC core and the rebuilt timing blocks, OTA1's output common mode settled 11 mV
   below avdd/2 at typical and 10 mV at fast, so the start-up bench never saw it within 10 mV

@@ -9,6 +9,7 @@ from golref import spice, waveform
 from golref.trim import LOADS, PHASES, cell_lines
 
 OSC_START_US = 0.5
+RAMP_US = 0.1
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 2
 
@@ -26,9 +27,11 @@ def deck(point, code, step_ns=2):
     lines += cell_lines(point)
     lines += [
         "",
-        "* supplies",
-        f"Vavdd avdd 0 {vdd}",
-        f"Vdvdd dvdd 0 {dvdd}",
+        "* supplies ramped from 0 V",
+        "* The operating point at full supply, with the latches undecided, failed at ss, 1.32 V and",
+        "* -40 C, so the run powers up the blocks before the clock starts.",
+        f"Vavdd avdd 0 pwl(0 0 {RAMP_US}u {vdd})",
+        f"Vdvdd dvdd 0 pwl(0 0 {RAMP_US}u {dvdd})",
         "",
         "* clock, decision and oscillator mode through 1 kOhm, 2 ns edges",
         f"Vclk clk_s 0 pulse(0 {dvdd} 0.2u 2n 2n 498n 1u)",
@@ -42,7 +45,7 @@ def deck(point, code, step_ns=2):
     ]
     for bit in range(6):
         level = dvdd if code >> bit & 1 else 0
-        lines += [f"Vtrim{bit} trim{bit}_s 0 {level}", f"Rtrim{bit} trim{bit}_s trim{bit} 1k"]
+        lines += [f"Vtrim{bit} trim{bit}_s 0 pwl(0 0 {RAMP_US}u {level})", f"Rtrim{bit} trim{bit}_s trim{bit} 1k"]
     lines += [
         "",
         "* blocks",

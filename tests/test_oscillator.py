@@ -47,8 +47,8 @@ def test_deck_holds_the_code():
     print("the deck drives trim bits 0 and 5 high for code 33")
     point = {"vdd": 1.2, "dvdd": 1.2, "temp": 27.0, "header": None, "netlist": None}
     text = oscillator.deck(point, 33)
-    assert "Vtrim0 trim0_s 0 1.2" in text and "Vtrim5 trim5_s 0 1.2" in text
-    assert "Vtrim1 trim1_s 0 0" in text
+    assert "Vtrim0 trim0_s 0 pwl(0 0 0.1u 1.2)" in text and "Vtrim5 trim5_s 0 pwl(0 0 0.1u 1.2)" in text
+    assert "Vtrim1 trim1_s 0 pwl(0 0 0.1u 0)" in text
     assert "reltol=1e-4" in text and "chgtol=1e-16" in text and "rshunt" not in text
 
 
