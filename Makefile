@@ -5,7 +5,7 @@ PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CONFIG := signoff/golref.toml
 CODE ?= 32
 
-.PHONY: all rtl unit signoff test convert convert-code convergence calibration oscillator trim clean
+.PHONY: all rtl unit signoff test convert convert-code convergence calibration oscillator trim crossed crossed-oscillator clean
 
 all: rtl
 
@@ -46,6 +46,18 @@ oscillator:
 
 trim: rtl
 	SIGNOFF_DIR=build/trim $(PYTHON) -m golref.trim
+
+# BENCH at each crossed corner of tests/cases/crossed_corners.toml, not a sign-off
+CROSSED := slow_hot fast_cold fast_hot_low slow_cold_high slow_passives_bcs fast_passives_wcs
+BENCH ?= ota1_loop
+crossed: rtl
+	status=0; for corner in $(CROSSED); do \
+	  signoff sim tests/cases/crossed_corners.toml $(BENCH) --corner $$corner --samples 0 || status=1; \
+	done; exit $$status
+
+# t at codes 0 and 63 at each crossed corner
+crossed-oscillator:
+	SIGNOFF_DIR=build/crossed $(PYTHON) -m golref.crossed 0 63
 
 clean:
 	rm -rf build
