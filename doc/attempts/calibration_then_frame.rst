@@ -66,3 +66,34 @@ reset cycles do not take all of it out, so the first conversion cycle still move
 From the second cycle on it moves less than 1 mV a cycle. The run therefore still fails its
 1 mV check, and the fix (a clock window that leaves the common mode at its conversion value, or
 reset cycles that settle it) is open.
+
+Where the first-cycle step comes from
+-------------------------------------
+
+Two more runs of the same deck (schematic, typical, code 32, project commit 3ff10f9, hand runs
+through golref.calibration's deck with the sequence changed) asked whether the step is left by
+oscillator mode at all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sequence
+     - Common mode's change in the conversion cycles (mV)
+   * - no oscillator mode
+     - 22 reset cycles, then 6 conversion cycles
+     - -4.28, -1.55, +0.96, -0.33, -0.07, +0.06
+   * - six reset cycles
+     - 8 oscillator-mode cycles, 6 reset cycles, then 6 conversion cycles
+     - +1.56, +0.26, -0.60, -0.17, +0.01, +0.07
+
+The step appears without oscillator mode too, and six reset cycles do not remove it. It is left by
+the reset cycles. With clr high the common mode moves 5 to 15 mV inside each cycle and ends each
+cycle 4 to 19 mV from where the last one ended. At the start of each phi2 the virtual grounds
+step apart by about +10 mV or -88 mV while clr shorts them, depending on the cycle, and the end
+value follows that step, so the pattern follows the comparator's decisions in the reset cycles.
+The conversion cycles settle at 0.6657 V in both runs, and the
+first of them starts from wherever the last reset cycle left the common mode. More reset cycles
+or a closer oscillator-mode window therefore cannot meet the 1 mV check. A fix must change what
+OTA1 sees in the reset cycles (for example, no differential charge dumped while clr is high), and
+it is not made yet.

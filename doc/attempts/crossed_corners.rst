@@ -1,0 +1,143 @@
+Crossed corners
+===============
+
+The locked corners put slow transistors with the low supply and the cold end, and fast
+transistors with the high supply and the hot end. The specification's ranges also allow the
+crossings below, so each block's shortest bench was run once at each of them, outside CI, on the
+schematic. The corners are in tests/cases/crossed_corners.toml, which includes the project's
+configuration and adds these six:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Passives (res, cap, hbt)
+     - Supply
+     - Temperature
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.08 V
+     - 85 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.32 V
+     - -40 C
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 1.08 V
+     - 85 C
+   * - slow_cold_high
+     - ss
+     - wcs
+     - 1.32 V
+     - -40 C
+   * - slow_passives_bcs
+     - ss
+     - bcs
+     - 1.08 V
+     - -40 C
+   * - fast_passives_wcs
+     - ff
+     - wcs
+     - 1.32 V
+     - 85 C
+
+``make crossed BENCH=NAME`` runs a deck bench at every crossing with ``signoff sim`` (no
+mismatch), and ``make crossed-oscillator`` runs the short oscillator transient of the conversion
+command at codes 0 and 63.
+
+OTA loops
+---------
+
+``make crossed BENCH=ota1_loop`` and ``BENCH=ota2_loop`` (project commit 29d66be). The loops set
+their own input common mode, as at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA1 pm (deg)
+     - OTA1 cm pm (deg)
+     - OTA1 gain (dB)
+     - OTA2 pm (deg)
+     - OTA2 cm pm (deg)
+   * - slow_hot
+     - 71.2
+     - 78.7
+     - 73.9
+     - 73.1
+     - 80.1
+   * - fast_cold
+     - 77.9
+     - 87.6
+     - 81.7
+     - 75.5
+     - 78.1
+   * - fast_hot_low
+     - 66.6
+     - 81.0
+     - 72.3
+     - 70.4
+     - 72.8
+   * - slow_cold_high
+     - 80.6
+     - 75.2
+     - 81.3
+     - 79.8
+     - 84.0
+   * - slow_passives_bcs
+     - 74.7
+     - 74.8
+     - 79.1
+     - 70.5
+     - 79.2
+   * - fast_passives_wcs
+     - 72.6
+     - 88.4
+     - 75.6
+     - 77.5
+     - 77.7
+
+Every stability row (at least 60 deg differential, 45 deg common mode) holds at every crossing.
+
+Delay generator
+---------------
+
+The oscillator transient at codes 0 and 63 (half its period, golref_delay with golref_phases and
+the switch-gate loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t(0) (ns)
+     - t(63) (ns)
+   * - slow_hot
+     - 55.14
+     - 428.29
+   * - fast_cold
+     - 36.34
+     - 281.22
+   * - fast_hot_low
+     - 38.83
+     - 287.98
+   * - slow_cold_high
+     - 51.35
+     - 416.41
+   * - slow_passives_bcs
+     - 38.46
+     - 284.65
+   * - fast_passives_wcs
+     - 53.89
+     - 420.90
+
+200 ns lies inside the trim range at every crossing. At slow_cold_high the deck first found no
+operating point (gmin and source stepping failed with full supply at time zero), so the deck now
+ramps its supplies from 0 V (doc/failures.rst). The figures at slow_cold_high and
+fast_passives_wcs come from the ramped deck (commit 4ae7237), the others from the deck before it
+(commit 8473d1e), which gives the same t(32) of 200.380 ns at typical.
+The rppd string sets the range, so it follows the resistor corner rather than the transistors.
