@@ -63,7 +63,7 @@ Rtrim5 trim5_s trim5 1k
 * Phases and discharge time
 XPH dvdd vss clk bit osc done_a done_b p1 p1b p1a p1ab p2 p2b pre_b rp rp_b dc dc_b
 + xp xpb xn xnb tick golref_phases
-XDLY avdd vss tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay
+XDLY avdd vss ib_delay tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay
 
 * Input
 * Shorted until phi2 of the cycle before the last, then vin_known.

@@ -148,11 +148,10 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - The one-shot threshold was an inverter's trip point. t fell 4.4% from -40 to 85 C at slow, and
        its mismatch left about 1.3 ns sigma of t between the one-shots.
      - serious
-     - The threshold is a ratio of avdd.
-     - Hand decks of the delay generator (doc/attempts/timing_blocks.rst): t at code 32 held moves 2.24,
-       2.32 and 1.95% over -40 to 85 C, met; over 1.08 to 1.32 V 1.14 to 1.25% against 1%, and the
-       one-shot mismatch about 1.0 ns at 3 sigma against 0.5 ns: pending
-       (``delay_supply_and_mismatch``).
+     - The threshold is a ratio of avdd, and the comparator is biased from the bench's 1 uA.
+     - Hand decks of the delay generator (doc/attempts/timing_blocks.rst): t at code 32 held moves 2.30,
+       2.35 and 2.07% over -40 to 85 C and 0.71 to 0.82% over 1.08 to 1.32 V, met. The one-shot
+       mismatch, about 1.0 ns at 3 sigma against 0.5 ns, is pending (``delay_mismatch``).
    * - FC6
      - rshunt=1e10 biased Vref_eq by +0.5% through the internal VBIC nodes of the separate npn
        instances.

@@ -272,6 +272,12 @@ Calibration failed at typical with t(32) at 200.38 ns
   choose between codes k and k+1 are clamped at zero, because an unsigned difference wrapped and
   chose code 33.
 
+t moved 1.1 to 1.3% over the supply range
+  The delay generator's comparator drew its bias through an rppd from avdd, so its current and its
+  delay of about 6 ns followed the supply, and t at a held code moved 1.14 to 1.25% from 1.08 to
+  1.32 V against 1%. The comparator now mirrors the 1 uA ib_delay sink of golref_bias, which set
+  nothing before, and t moves 0.71 to 0.82% (doc/attempts/timing_blocks.rst).
+
 Window counters gated from the clk domain
   The counters ran on tick but took their gate straight from the clk domain, so a one-shot end
   that met a gate edge could leave a counter half updated, up to 32 counts off. A failed first

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from golref import spice
 
-CELLS = ["golref_delay", "golref_phases"]
+CELLS = ["golref_delay", "golref_phases", "golref_bias"]
 TARGET_NS = 200.0
 STDCELLS = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CONTROLLER = spice.ROOT / "build" / "golref_ctrl.vvp"
@@ -114,6 +114,9 @@ def deck(point, title, sources, measures, stop_us, controller=CONTROLLER):
         f"Vavdd avdd 0 {vdd}",
         f"Vdvdd dvdd 0 {dvdd}",
         "",
+        "* bench bias current",
+        "Ibias avdd ibias 1u",
+        "",
         "* clock and comparator decision through 1 kOhm, 2 ns edges",
         f"Vclk clk_s 0 pulse(0 {dvdd} 1u 2n 2n 498n 1u)",
         "Rclk clk_s clk 1k",
@@ -124,7 +127,8 @@ def deck(point, title, sources, measures, stop_us, controller=CONTROLLER):
     lines += [
         "",
         "* blocks",
-        "Xdelay avdd 0 tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay",
+        "Xbias avdd 0 ibias ib_ota1 ib_ota2 ib_delay golref_bias",
+        "Xdelay avdd 0 ib_delay tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay",
         f"Xphases dvdd 0 clk bit osc done_a done_b {PHASES} tick golref_phases",
         "Xlogic dvdd 0 clk rst_n trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 tick",
         "+ trim0 trim1 trim2 trim3 trim4 trim5 osc clr clr_b frame cal_done cal_error golref_logic",
@@ -287,6 +291,7 @@ def sweep_deck(point, codes, osc_codes=None):
     lines += spice.header_lines(point)
     lines += cell_lines(point)
     lines += ["", "* supplies", f"Vavdd avdd 0 {vdd}", f"Vdvdd dvdd 0 {dvdd}", "",
+              "* bench bias current", "Ibias avdd ibias 1u", "",
               "* clock, decision, oscillator mode and code through 1 kOhm",
               f"Vclk clk_s 0 pulse(0 {dvdd} 1u 2n 2n 498n 1u)", "Rclk clk_s clk 1k",
               f"Vbit bit_s 0 pulse(0 {dvdd} 1.6u 2n 2n 1u 2u)", "Rbit bit_s bit 1k",
@@ -294,7 +299,8 @@ def sweep_deck(point, codes, osc_codes=None):
     for bit in range(6):
         lines += [f"Vtrim{bit} trim{bit}_s 0 pwl({' '.join(steps[bit])})", f"Rtrim{bit} trim{bit}_s trim{bit} 1k"]
     lines += ["", "* blocks",
-              "Xdelay avdd 0 tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay",
+              "Xbias avdd 0 ibias ib_ota1 ib_ota2 ib_delay golref_bias",
+              "Xdelay avdd 0 ib_delay tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay",
               f"Xphases dvdd 0 clk bit osc done_a done_b {PHASES} tick golref_phases", "",
               "* switch gate loads"]
     lines += [f"Cload_{net} {net} 0 {load}p" for net, load in LOADS.items()]

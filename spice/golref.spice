@@ -14,7 +14,7 @@ Xint2 avdd vss u1p u1n u2p u2n ib_ota2 vcm p1 p1b p1a p1ab p2 p2b clr clr_b golr
 
 Xcmp avdd vss u1p u1n u2p u2n vcm p1 p1b p2 p2b pre_b bit bitb golref_comparator
 
-Xdelay avdd vss tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay
+Xdelay avdd vss ib_delay tick osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b golref_delay
 Xphases dvdd vss clk bit osc done_a done_b p1 p1b p1a p1ab p2 p2b pre_b rp rp_b dc dc_b
 + xp xpb xn xnb tick golref_phases
 

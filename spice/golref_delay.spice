@@ -1,6 +1,6 @@
 * golref delay generator
 
-.subckt golref_delay avdd vss go osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b
+.subckt golref_delay avdd vss ib go osc trim0 trim1 trim2 trim3 trim4 trim5 done_a done_b
 
 * start signals
 * One-shot a runs while go is high. One-shot b runs while go is low, in oscillator mode only.
@@ -124,20 +124,20 @@ XRL thr vss vss rppd w=0.5u l=288u b=0
 XCH thr vss cap_cmim w=8.16u l=8.16u
 XCS start vss cap_cmim w=8.16u l=8.16u
 
-* comparator bias, about 4 uA
-XPBI bias bias avdd avdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRBI bias vss vss rppd w=0.5u l=385u b=0
+* comparator bias, 1 uA from the bench's current
+* An rppd from avdd set the current before, and t then moved 1.1 to 1.3% over the supply range.
+XPBI ib ib avdd avdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator, one for both one-shots so that their offsets cannot differ
 * The second stage copies the mirror and half the tail current, so it trips with both
 * inputs equal and the threshold does not move with the first stage's gain.
-XPCT tail bias avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPCT tail ib avdd avdd sg13_lv_pmos w=13.2u l=1u ng=1 as=4.49p ad=4.49p ps=27.08u pd=27.08u
 XPC1 mir sense tail avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPC2 out thr tail avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNC1 mir mir vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNC2 out mir vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNC3 below out vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPC3 below bias avdd avdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPC3 below ib avdd avdd sg13_lv_pmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.88u pd=13.88u
 XNCO below_b below vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPCO below_b below avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -153,8 +153,58 @@ the supply changed at 27 C:
      - 162.00
      - 1.13%
 
-The design aims at 2.5% over temperature and 1% over supply. Temperature holds; supply does not,
-because the comparator's bias current follows avdd (see Design failures).
+The design aims at 2.5% over temperature and 1% over supply. Temperature holds; supply did not,
+because the comparator's bias current followed avdd. The next section gives the fix.
+
+Comparator on the bench bias
+----------------------------
+
+The shared comparator took its bias from an rppd to vss, so its current, and with it its delay of
+about 6 ns, followed avdd by about 15% either way. The comparator now mirrors the 1 uA that
+golref_bias sinks for the delay generator (ib_delay, which had been left unconnected), with a tail
+of 6.6 uA and a second stage of 3.3 uA as before. The same deck at code 32 (the sweep step of
+golref.trim with the bench's 1 uA and golref_bias added, schematic, hand runs, project branch of
+commit 29d66be) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C (ns)
+     - 27 C (ns)
+     - 85 C (ns)
+     - Span
+     - 1.08 V (ns)
+     - 1.32 V (ns)
+     - Span
+   * - typical
+     - 198.29
+     - 200.53
+     - 202.91
+     - 2.30%
+     - 201.34
+     - 199.92
+     - 0.71%
+   * - slow
+     - 238.13
+     - 240.77
+     - 243.78
+     - 2.35%
+     - 241.98
+     - 240.01
+     - 0.82%
+   * - fast
+     - 162.18
+     - 163.98
+     - 165.57
+     - 2.07%
+     - 164.61
+     - 163.45
+     - 0.71%
+
+t over the supply range now holds within 1% at every corner, and over temperature within 2.5%.
+The temperature spans grew by 0.03 to 0.12 points, because the comparator's current no longer
+falls as the rppd rises. t(32) at typical moved from 199.78 ns to 200.53 ns.
 
 One-shot match
 --------------

@@ -33,7 +33,7 @@ Each block is one SPICE subcircuit in spice/, with the reasons for its sizes bes
 | OTA1 | golref_ota1.spice | two-stage Miller OTA, PMOS input with bulk on the tail, 2.5 pF Miller capacitors, switched-capacitor common-mode feedback |
 | OTA2 | golref_ota2.spice | two-stage Miller OTA, long-channel NMOS input, switched-capacitor common-mode feedback |
 | Comparator | golref_comparator.spice | passive sum, StrongARM latch with long-channel inputs clocked by the precharge end, set-reset output latch |
-| Delay generator | golref_delay.spice | two matched one-shots, each a ramp from 0.4 avdd down through a 6-bit binary rppd string to a threshold at 0.15 avdd; one shared comparator |
+| Delay generator | golref_delay.spice | two matched one-shots, each a ramp from 0.4 avdd down through a 6-bit binary rppd string to a threshold at 0.15 avdd; one shared comparator on the bench's 1 uA |
 | Phase generator | golref_phases.spice | 95 hand-sized MOS switching in four bursts a cycle (clk rise, precharge end, end of phi_dc, clk fall); in oscillator mode the emitter switches follow a clock window with the precharge switch open |
 | Bias, common mode | golref_bias.spice, golref_vcm.spice | 1 uA mirrors; rppd divider at avdd/2 |
 | Controller | rtl/golref_ctrl.sv | successive-approximation search of t with a seventh window, range and bracket checks, frame sequencer, trim override |
@@ -89,8 +89,8 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure (85 C point unsettled) | no figure (27 and 85 C unsettled) | 43.1 ppm/C | CI run, drift |
 | t at trim code 0 | at most 200 ns | 42.45 ns | 51.16 ns | 35.18 ns | trim bench's code-override step, hand runs at commit 216ec46 (doc/attempts/timing_blocks.rst) |
 | t at trim code 63 | at least 200 ns | 349.80 ns | 418.60 ns | 285.60 ns | as above |
-| t at code 32 held, -40 to 85 C | within 2.5% | 2.24% | 2.32% | 1.95% | hand deck of golref_delay and golref_phases (doc/attempts/timing_blocks.rst) |
-| t at code 32 held, 1.08 to 1.32 V | within 1% | 1.14% | 1.25% | 1.13% | hand deck, as above (missed) |
+| t at code 32 held, -40 to 85 C | within 2.5% | 2.30% | 2.35% | 2.07% | hand sweep deck of golref_delay, golref_phases and golref_bias, comparator on the bench bias (doc/attempts/timing_blocks.rst) |
+| t at code 32 held, 1.08 to 1.32 V | within 1% | 0.71% | 0.82% | 0.71% | as above |
 | Code for a 0.6 V differential input, one whole frame, calibrated code loaded | within 0.2% of FS of 2^14 (1 + 0.6 V / Vref_eq) at typical | 24775 against 24767.5, 0.046% of FS | | | `make convert` at commit 49fdfb6, reusing the frame generated at 13c8a23 (282 us in 10 324 CPU s) |
 | Supply power, avdd and dvdd, over the 256 conversion cycles | at most 150 uW at typical | 110.64 uW | | | as above |
 | Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs (doc/attempts/frame_cpu.rst); typical again with the 5 ns step limit (deck of commit 216ec46 with the limit added by hand), 0.750 and 110.6 uW again |
