@@ -141,3 +141,72 @@ ramps its supplies from 0 V (doc/failures.rst). The figures at slow_cold_high an
 fast_passives_wcs come from the ramped deck (commit 4ae7237), the others from the deck before it
 (commit 8473d1e), which gives the same t(32) of 200.380 ns at typical.
 The rppd string sets the range, so it follows the resistor corner rather than the transistors.
+
+Reference deck
+--------------
+
+``make crossed BENCH=reference`` (project commit 29d66be, before the delay generator's comparator
+moved to the bench bias). The deck searches its own code, settles the common mode and measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - t (ns)
+     - Vref_eq (V)
+     - Common mode (V)
+     - Its change (mV)
+     - OTA1 tail VDS (V)
+   * - slow_hot
+     - 24
+     - 197.5
+     - none printed
+     - 0.651
+     - 6.99
+     - 0.043
+   * - fast_cold
+     - 42
+     - 199.33
+     - 1.1629
+     - 0.678
+     - 0.01
+     - 0.250
+   * - fast_hot_low
+     - 40
+     - 196.99
+     - 1.1605
+     - 0.921
+     - 0.30
+     - 0.00006
+   * - slow_cold_high
+     - 25
+     - 196.22
+     - 1.1801
+     - 0.671
+     - 0.03
+     - 0.172
+   * - slow_passives_bcs
+     - 41
+     - 198.72
+     - 1.1648
+     - 0.450
+     - 0.01
+     - 0.160
+   * - fast_passives_wcs
+     - 25
+     - 199.04
+     - 1.1829
+     - 0.852
+     - 0.01
+     - 0.149
+
+Two crossings fail, both at the low supply and the hot end, and both by the fault that the design
+review names FC3. At fast_hot_low the common mode settles at 0.921 V, and OTA1's PMOS input pair
+leaves its tail switch no voltage at all (VDS 0.06 mV), so the integrator runs without its tail
+current source. Vref_eq still reads 1.1605 V, but OTA1 is outside its operating region. At slow_hot
+the common mode never settles (7 mV a cycle, 19 mV between the two polarities) and the tail has
+0.043 V, so the deck prints no Vref_eq. The same fault already stops the drift deck at its hot
+points (``ota1_common_mode`` and the drift row on the pending list), and these crossings stay
+listed there with it. The other four crossings meet the 1 mV settling check and the 0.1 V tail
+headroom.
