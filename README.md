@@ -115,7 +115,7 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | conversion, frame only | no | about 37 to 40 s a simulated us at typical and slow; the whole 282 us frame at typical took 10 324 s (2.9 hours) | make convert and hand runs, doc/attempts/frame_cpu.rst |
 | conversion, code search (six oscillator transients) | no | 327 s at typical | make convert, commit 13c8a23 |
 | conversion, reference deck at a fixed code | no | 233 s at typical | hand run, commit 7e2af73 |
-| trim search, co-simulated | no | 29 to 49 s a simulated us, about 4 to 7 hours a corner | doc/attempts/timing_blocks.rst |
+| trim search, co-simulated | no | 29 to 49 s a simulated us over three measurements (33 s at slow on a machine with five of eight cores busy), about 4.5 to 7 hours a corner | doc/attempts/timing_blocks.rst |
 | make calibration (34.5 us) | no | 1645 s at typical | hand run, commit 216ec46 |
 | make convergence (46 us at reltol 1e-4 and 1e-5) | no | 1770 s and 3433 s at typical | hand runs |
 
@@ -126,4 +126,5 @@ One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 6
 - doc/design_review.rst: the design review table.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/conversion.rst: the conversion bench and its related runs.
-- doc/attempts/: recorded sweeps and attempts (the DAC core revision, the rebuilt timing blocks, the CPU time of a frame and of the first cut, the conversion search, the C_REF1 sweep, the 64-code sweep of t).
+- doc/attempts/: recorded sweeps and attempts (the DAC core revision, the rebuilt timing blocks, the CPU time of a frame and of the first cut, the conversion search, the C_REF1 sweep, the 64-code sweep of t, the crossed corners).
+- tests/cases/crossed_corners.toml: the crossed corners, which `make crossed BENCH=NAME` and `make crossed-oscillator` run by hand.
