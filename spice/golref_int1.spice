@@ -21,9 +21,11 @@ XCIP vgp outp cap_cmim w=51.58u l=51.58u
 XCIN vgn outn cap_cmim w=51.58u l=51.58u
 
 * Reset on clr
-* Only the differential charge is cleared, so C_INT1 keeps its common-mode charge.
-XRGN vgp clr vgn vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XRGP vgp clr_b vgn avdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Only the differential charge is cleared, so C_INT1 keeps its common-mode charge. The input
+* switch is wide, because phi2 steps the virtual grounds up to 170 mV apart, and a slow short
+* left the common mode 4 to 19 mV from cycle to cycle in reset.
+XRGN vgp clr vgn vss sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XRGP vgp clr_b vgn avdd sg13_lv_pmos w=16u l=0.13u as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XRON outp clr outn vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XROP outp clr_b outn avdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
