@@ -278,6 +278,15 @@ t moved 1.1 to 1.3% over the supply range
   1.32 V against 1%. The comparator now mirrors the 1 uA ib_delay sink of golref_bias, which set
   nothing before, and t moves 0.71 to 0.82% (doc/attempts/timing_blocks.rst).
 
+Common mode left off its conversion value by the reset cycles
+  The first conversion cycle after calibration moved the virtual-ground common mode by 4.2 mV,
+  against 1 mV, and it did so without oscillator mode too. In the reset cycles clr shorted the
+  virtual grounds through a 1 um and 2 um transmission gate, which equalized the step of up to
+  170 mV that phi2 puts across OTA1's inputs too slowly, and the common mode ended each reset
+  cycle 4 to 19 mV from the last, as the comparator's decisions fell. An 8 um and 16 um gate
+  leaves at most 0.54 mV between reset cycles and 0.54 mV in the first conversion cycle
+  (doc/attempts/calibration_then_frame.rst).
+
 Window counters gated from the clk domain
   The counters ran on tick but took their gate straight from the clk domain, so a one-shot end
   that met a gate edge could leave a counter half updated, up to 32 counts off. A failed first

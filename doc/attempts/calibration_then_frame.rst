@@ -94,6 +94,34 @@ step apart by about +10 mV or -88 mV while clr shorts them, depending on the cyc
 value follows that step, so the pattern follows the comparator's decisions in the reset cycles.
 The conversion cycles settle at 0.6657 V in both runs, and the
 first of them starts from wherever the last reset cycle left the common mode. More reset cycles
-or a closer oscillator-mode window therefore cannot meet the 1 mV check. A fix must change what
-OTA1 sees in the reset cycles (for example, no differential charge dumped while clr is high), and
-it is not made yet.
+or a closer oscillator-mode window therefore cannot meet the 1 mV check.
+
+Wider reset switch
+------------------
+
+clr shorts the virtual grounds through a transmission gate of 1 um NMOS and 2 um PMOS, which takes
+tens of ns to equalize the step of up to 170 mV that phi2 puts across OTA1's inputs. The same
+sequence without oscillator mode (22 reset cycles, then 6 conversion cycles, schematic, typical,
+hand runs) was run with the gate widened:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset switch (NMOS, PMOS)
+     - Largest change between reset cycles (mV)
+     - Change in each conversion cycle (mV)
+   * - 1 um, 2 um
+     - 19.1
+     - -4.28, -1.55, +0.96, -0.33, -0.07, +0.06
+   * - 4 um, 8 um
+     - 1.05
+     - -0.78, +1.25, -0.41, -0.17, -0.03, +0.04
+   * - 8 um, 16 um
+     - 0.54
+     - -0.54, +1.07, -0.38, -0.13, +0.01
+
+The 8 um and 16 um gate is now in golref_int1. The common mode between reset cycles then moves by
+less than the bit alternation of conversion, and the first conversion cycle by 0.54 mV. The
+second conversion cycle still moves it by about 1.07 mV, as the first integrator's output takes
+its first full step, which is 0.07 mV over the check.
+
