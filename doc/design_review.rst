@@ -140,9 +140,9 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - serious
      - In oscillator mode the emitter switches follow a clock-derived window (clk rise + 20 ns to clk
        fall - 10 ns) while the avdd switch is open, break before make.
-     - ``make calibration`` at typical (hand run, doc/attempts/calibration_then_frame.rst): 92.4 uA
-       from avdd in oscillator mode against 89.8 uA in conversion, so the short is gone. The common
-       mode still steps 4.2 mV in the first conversion cycle against 1 mV: pending
+     - ``make calibration`` at typical (hand run, doc/attempts/calibration_then_frame.rst): 89.8 uA
+       from avdd in oscillator mode against 88.3 uA in conversion, so the short is gone. The common
+       mode still steps 1.96 mV in the first conversion cycle against 1 mV: pending
        (``calibration_run``).
    * - FC5
      - The one-shot threshold was an inverter's trip point. t fell 4.4% from -40 to 85 C at slow, and
@@ -214,5 +214,6 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - moderate
      - The clock-derived emitter window of FC4.
      - ``make calibration`` at typical: the common mode stays at 0.676 to 0.693 V through oscillator
-       mode, about 10 mV above its conversion value, instead of draining; the 4.2 mV step of the
-       first conversion cycle is pending (``calibration_run``).
+       mode, 10 to 25 mV above its conversion value, instead of draining. The first conversion
+       cycle's step fell from 4.2 mV to 1.96 mV with a wider reset switch, and is pending
+       (``calibration_run``).

@@ -125,3 +125,32 @@ less than the bit alternation of conversion, and the first conversion cycle by 0
 second conversion cycle still moves it by about 1.07 mV, as the first integrator's output takes
 its first full step, which is 0.07 mV over the check.
 
+
+Calibration run with the wider reset switch
+-------------------------------------------
+
+``make calibration`` at typical and code 32 (schematic, project commit 5cf44c3, hand run, 1572 CPU
+s for 34.5 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - mean avdd current in oscillator mode
+     - 89.8 uA
+   * - mean avdd current over the 4 conversion cycles
+     - 88.3 uA
+   * - virtual-ground common mode at the end of the last reset cycle
+     - 0.66847 V
+   * - its change in each conversion cycle
+     - -1.955, +0.675, -0.704, -0.343 mV
+   * - vg_cm_step_mv (limit 1 mV)
+     - 1.955
+
+The first step fell from 4.2 mV to 1.96 mV. Oscillator mode still leaves the common mode about
+10 to 25 mV high, because the clock window discharges the reference capacitors for about 480 ns
+against t, and the two reset cycles now take it to within 2 mV of the conversion value. More reset
+cycles after calibration would take out most of the rest, but the run without oscillator mode
+shows that the second conversion cycle moves the common mode by about 1.07 mV on its own, as the
+first integrator takes its first full step, so the check stays missed at about 1.1 mV at best.

@@ -97,8 +97,8 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | Supply power, avdd and dvdd, first 20 frame cycles | at most 150 uW at typical | 110.6 uW | 85.4 uW | | as above |
 | Quiet dvdd current and frame drop, first 20 frame cycles | at most 1 uA and 10 mV | 0.006 uA, 0.04 mV | 0.000 uA, 0.02 mV | | as above |
 | u1, u2 and t, first 20 frame cycles, reltol 1e-4 against 1e-5 | within 0.05% of FS | u1 0.017%, u2 0.093%, t 0.0002% | | | hand runs of the convergence check (doc/attempts/convergence_typical.rst), missed on u2 |
-| Mean avdd current, oscillator mode against conversion | no more than conversion plus the delay generator | 92.4 uA against 89.8 uA | | | `make calibration`, commit 216ec46 (doc/attempts/calibration_then_frame.rst) |
-| Common mode's change in each of the first conversion cycles after calibration | at most 1 mV | 4.2 mV in the first, then below 0.8 mV | | | as above, missed |
+| Mean avdd current, oscillator mode against conversion | no more than conversion plus the delay generator | 89.8 uA against 88.3 uA | | | `make calibration`, commit 5cf44c3 (doc/attempts/calibration_then_frame.rst) |
+| Common mode's change in each of the first conversion cycles after calibration | at most 1 mV | 1.96 mV in the first, then below 0.71 mV | | | as above, missed |
 
 The conversion at typical and its power come from one whole `make convert` outside CI; the conversion at the other corners has no whole frame yet, and trim_search no whole co-simulated search. signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 327 CPU s (commit 13c8a23), and the reference deck found the same code by its own search. At that code the reference deck run by hand reads 1.17259 V in 233 CPU s.
 
