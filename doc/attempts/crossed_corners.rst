@@ -210,3 +210,54 @@ the common mode never settles (7 mV a cycle, 19 mV between the two polarities) a
 points (``ota1_common_mode`` and the drift row on the pending list), and these crossings stay
 listed there with it. The other four crossings meet the 1 mV settling check and the 0.1 V tail
 headroom.
+
+Start-up
+--------
+
+``make crossed BENCH=startup`` (project commit 306808f, with the comparator on the bench bias and
+before the first integrator's reset switch was widened). The row asks both output common modes to
+come within 10 mV by 20 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled (us)
+     - OTA1 output common mode at the end (mV off)
+     - OTA2 (mV off)
+   * - slow_hot
+     - 24.45, missed
+     - 44.6
+     - 6.3
+   * - fast_cold
+     - 5.45
+     - 2.7
+     - 4.5
+   * - fast_hot_low
+     - 7.45
+     - 2.2
+     - 3.8
+   * - slow_cold_high
+     - 16.45
+     - 7.9
+     - 5.5
+   * - slow_passives_bcs
+     - 8.45
+     - 1.3
+     - 5.1
+   * - fast_passives_wcs
+     - 5.45
+     - 2.7
+     - 5.6
+
+At slow_hot OTA1's output common mode stays 44.6 mV off, because its input pair has too little
+tail left to drive the output stage at that common mode (the reference deck's 0.043 V above).
+This is the same FC3 fault, listed on the pending list as ``crossed_corners``.
+
+What failed
+-----------
+
+Every OTA loop, the trim range and the start-up of five crossings hold. Both crossings of the hot
+end with the 1.08 V supply fail: slow_hot on the reference deck's settling, OTA1's tail headroom
+and start-up, and fast_hot_low on OTA1's tail headroom. Both are design review FC3 and wait for its
+fix. The locked corners are unchanged.
