@@ -132,8 +132,9 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - Reference deck prints ``tail_vds_min_v`` over its measured cycles (the window was wrong before,
        doc/failures.rst): 0.141 V at typical and 0.132 V at fast (signoff sim), 0.169 to 0.175 V over
        the mismatch samples at slow and -40 C (CI run). At slow the common mode runs away from 27 C
-       up (drift deck), and ota1_loop does not yet take the measured common mode: pending
-       (``ota1_common_mode``).
+       up (drift deck), and ota1_loop does not yet take the measured common mode. At the crossed
+       corners ss and ff transistors at 1.08 V and 85 C leave 0.043 V and 0.06 mV of tail
+       (doc/attempts/crossed_corners.rst): pending (``ota1_common_mode``, ``crossed_corners``).
    * - FC4
      - In oscillator mode the emitter switches followed the one-shots while pre_b held the left plates
        at avdd, so calibration drew 841 uA from avdd through the npn devices.
