@@ -92,6 +92,92 @@ at code 32 in 207 CPU s, and exited cleanly with the figures below.
    * - frame_drop_mv
      - 0.13
 
+Conversion at the corners
+-------------------------
+
+The same command was run at the six points of conversion_corners, each corner's process and
+supply at -40 C and at 85 C, six at once, one core each (schematic, project commit 3ff10f9, hand
+runs with the kit's corner sections in a header of their own). These runs predate the comparator's
+move to the bench bias and the wider reset switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code kept
+     - t (ns)
+     - Vref_eq (V)
+     - Code
+     - Expected
+     - Error (% of FS)
+     - Power (uW)
+     - Frame CPU (s)
+   * - typical, -40 C
+     - 32
+     - 198.19
+     - 1.171417
+     - 24802
+     - 24775.9
+     - 0.159
+     - 110.27
+     - 10289
+   * - typical, 85 C
+     - 31
+     - 197.88
+     - 1.170258
+     - 24784
+     - 24784.2
+     - 0.001
+     - 107.32
+     - 9631
+   * - slow, -40 C
+     - 25
+     - 199.91
+     - 1.180631
+     - 24791
+     - 24710.4
+     - 0.492
+     - 85.40
+     - 10389
+   * - slow, 85 C
+     - 24
+     - 198.63
+     - none
+     - 24662
+     - none
+     - no figure
+     - 77.45
+     - 9845
+   * - fast, -40 C
+     - 42
+     - 199.71
+     - 1.162941
+     - 24839
+     - 24837.1
+     - 0.012
+     - 139.14
+     - 10498
+   * - fast, 85 C
+     - 41
+     - 199.38
+     - 1.157399
+     - 24878
+     - 24877.5
+     - 0.003
+     - 137.67
+     - 9269
+
+Five points meet the 0.5% limit, slow at -40 C only just. At slow and 85 C the reference deck
+printed no Vref_eq, because the virtual-ground common mode never settled (design review FC3), so
+the code has nothing to be compared with, and the command failed on that. The frame itself ran
+and decoded to 24662, which would put the converter's own Vref_eq at 1.1875 V. Every frame took
+9269 to 10 498 CPU s (32.9 to 37.2 s a simulated us) and drew at most 0.28 uA of quiet dvdd
+current.
+
+The largest error, at slow and -40 C, means that the frame converts as if Vref_eq were 1.1693 V
+where the reference deck reads 1.1806 V. Why the two disagree by 1% there and by less than 0.2%
+elsewhere is not known yet.
+
 Related runs
 ------------
 

@@ -93,6 +93,8 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | t at code 32 held, 1.08 to 1.32 V | within 1% | 0.71% | 0.82% | 0.71% | as above |
 | Code for a 0.6 V differential input, one whole frame, calibrated code loaded | within 0.2% of FS of 2^14 (1 + 0.6 V / Vref_eq) at typical | 24775 against 24767.5, 0.046% of FS | | | `make convert` at commit 49fdfb6, reusing the frame generated at 13c8a23 (282 us in 10 324 CPU s) |
 | Supply power, avdd and dvdd, over the 256 conversion cycles | at most 150 uW at typical | 110.64 uW | | | as above |
+| Code error at -40 C, one whole frame, each point's own code | within 0.5% of FS | 0.159% (24802 against 24775.9) | 0.492% (24791 against 24710.4) | 0.012% (24839 against 24837.1) | hand runs of golref.conversion at commit 3ff10f9 (doc/conversion.rst) |
+| Code error at 85 C, as above | within 0.5% of FS | 0.001% (24784 against 24784.2) | no figure: the reference deck's common mode never settles (24662 converted) | 0.003% (24878 against 24877.5) | as above |
 | Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs (doc/attempts/frame_cpu.rst); typical again with the 5 ns step limit (deck of commit 216ec46 with the limit added by hand), 0.750 and 110.6 uW again |
 | Supply power, avdd and dvdd, first 20 frame cycles | at most 150 uW at typical | 110.6 uW | 85.4 uW | | as above |
 | Quiet dvdd current and frame drop, first 20 frame cycles | at most 1 uA and 10 mV | 0.006 uA, 0.04 mV | 0.000 uA, 0.02 mV | | as above |
@@ -100,7 +102,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | Mean avdd current, oscillator mode against conversion | no more than conversion plus the delay generator | 89.8 uA against 88.3 uA | | | `make calibration`, commit 5cf44c3 (doc/attempts/calibration_then_frame.rst) |
 | Common mode's change in each of the first conversion cycles after calibration | at most 1 mV | 1.96 mV in the first, then below 0.71 mV | | | as above, missed |
 
-The conversion at typical and its power come from one whole `make convert` outside CI; the conversion at the other corners has no whole frame yet, and trim_search no whole co-simulated search. signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 327 CPU s (commit 13c8a23), and the reference deck found the same code by its own search. At that code the reference deck run by hand reads 1.17259 V in 233 CPU s.
+The conversion at typical and its power come from one whole `make convert` outside CI, and the conversions at the corners' temperature ends from the same command run by hand at each point. trim_search has no whole co-simulated search yet. signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 327 CPU s (commit 13c8a23), and the reference deck found the same code by its own search. At that code the reference deck run by hand reads 1.17259 V in 233 CPU s.
 
 ## CPU time
 
@@ -112,7 +114,7 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | reference, one mismatch sample (code search and one measuring pass of 9.45 us) | yes, 30 samples | 7.9 to 11.9 minutes | CI run |
 | drift (code search at each end, three temperatures from each end) | yes | 37 minutes (41 at fast, 60 at typical) | CI run |
 | startup (25 us of the whole converter) | yes | 14.5 minutes | CI run |
-| conversion, frame only | no | about 37 to 40 s a simulated us at typical and slow; the whole 282 us frame at typical took 10 324 s (2.9 hours) | make convert and hand runs, doc/attempts/frame_cpu.rst |
+| conversion, frame only | no | 10 389 s at slow and -40 C and 9845 s at slow and 85 C for the whole 282 us frame (about 35 to 37 s a simulated us); 10 324 s at typical | hand runs of golref.conversion (doc/conversion.rst), make convert |
 | conversion, code search (six oscillator transients) | no | 327 s at typical | make convert, commit 13c8a23 |
 | conversion, reference deck at a fixed code | no | 233 s at typical | hand run, commit 7e2af73 |
 | trim search, co-simulated | no | 29 to 49 s a simulated us over three measurements (33 s at slow on a machine with five of eight cores busy), about 4.5 to 7 hours a corner | doc/attempts/timing_blocks.rst |
