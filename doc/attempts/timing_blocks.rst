@@ -163,8 +163,8 @@ The shared comparator took its bias from an rppd to vss, so its current, and wit
 about 6 ns, followed avdd by about 15% either way. The comparator now mirrors the 1 uA that
 golref_bias sinks for the delay generator (ib_delay, which had been left unconnected), with a tail
 of 6.6 uA and a second stage of 3.3 uA as before. The same deck at code 32 (the sweep step of
-golref.trim with the bench's 1 uA and golref_bias added, schematic, hand runs, project branch of
-commit 29d66be) gave:
+golref.trim with the bench's 1 uA and golref_bias added, schematic, hand runs of project
+commit b0f697f) gave:
 
 .. list-table::
    :header-rows: 1
