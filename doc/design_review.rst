@@ -109,9 +109,9 @@ test or run that covers it. A run named as pending is on the list that CI prints
        Vref_eq above 1 mV.
      - Reference deck: six settling cycles, and ``cm_step_mv`` compares the two measured cycles with
        the bit high, because the DAC's polarity mismatch makes the common mode alternate with the bit
-       (doc/failures.rst). 0.08 mV at typical and 0.02 mV at fast (signoff sim), 0.01 to 0.29 mV
+       (doc/failures.rst). 0.07 mV at typical and 0.02 mV at fast (signoff sim), 0.01 to 0.25 mV
        over the 30 mismatch samples at slow, all settled in one pass, and the spread row met at
-       sigma/mean 0.0038 (CI run). The drift deck keeps the adjacent-cycle check and withholds its
+       sigma/mean 0.0043 (CI run at commit c3cd652). The drift deck keeps the adjacent-cycle check and withholds its
        figure at typical and slow: pending (``golref:spec:drift``).
    * - FC2
      - The drift and spread decks held code 32 at every corner, where t is 270 ns at slow and 163 ns

@@ -79,14 +79,14 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | OTA2 common-mode phase margin | at least 45 deg | 79.4 | 88.2 | 69.2 | CI run, ota2_loop |
 | OTA1 loaded DC gain | | 78.7 dB | 79.1 dB | 75.6 dB | signoff sim, ota1_loop |
 | Start-up, supply ramp to both output common modes within 10 mV | at most 20 us | 6.45 us | 6.45 us | 5.45 us | CI run, startup |
-| Trim code found by the deck's own search | | 32 | 20 to 28 over 30 mismatch samples | 41 | signoff sim, reference (slow: the CI run's reference bench) |
-| t at that code, conversion mode | | 199.70 ns | 194.8 to 201.2 ns | 198.99 ns | as above |
-| Vref_eq at the searched code | | 1.1726 V | 1.1736 to 1.1888 V, mean 1.1810 V | 1.1574 V | as above |
-| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | 0.0038 (3 sigma 1.13%) | | CI run, reference |
-| Virtual-ground common mode's change between the measured cycles with the bit high | at most 1 mV | 0.08 mV | 0.01 to 0.29 mV | 0.02 mV | as above |
-| OTA1's lowest tail VDS over the measured cycles (design review FC3) | at least 0.1 V | 0.141 V | 0.169 to 0.175 V | 0.132 V | as above |
+| Trim code found by the deck's own search | | 32 | 23 to 28 over 30 mismatch samples | 41 | reference: typical by signoff sim at commit b0f697f, slow the CI run's 30 samples, fast by signoff sim at commit 7e2af73 (before the comparator's bias moved) |
+| t at that code, conversion mode | | 200.41 ns | 196.0 to 201.1 ns | 198.99 ns | as above |
+| Vref_eq at the searched code | | 1.1725 V | 1.1701 to 1.1896 V, mean 1.1807 V | 1.1574 V | as above |
+| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | 0.0043 (3 sigma 1.29%) | | CI run, reference |
+| Virtual-ground common mode's change between the measured cycles with the bit high | at most 1 mV | 0.07 mV | 0.01 to 0.25 mV | 0.02 mV | as for the trim code |
+| OTA1's lowest tail VDS over the measured cycles (design review FC3) | at least 0.1 V | 0.141 V | 0.168 to 0.175 V | 0.132 V | as above |
 | Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.2011 V | 1.0809 V | 1.3214 V | as above |
-| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure (85 C point unsettled) | no figure (27 and 85 C unsettled) | 43.1 ppm/C | CI run, drift |
+| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure (85 C point unsettled) | no figure (27 and 85 C unsettled) | 42.3 ppm/C | CI run, drift |
 | t at trim code 0 | at most 200 ns | 42.45 ns | 51.16 ns | 35.18 ns | trim bench's code-override step, hand runs at commit 216ec46 (doc/attempts/timing_blocks.rst) |
 | t at trim code 63 | at least 200 ns | 349.80 ns | 418.60 ns | 285.60 ns | as above |
 | t at code 32 held, -40 to 85 C | within 2.5% | 2.30% | 2.35% | 2.07% | hand sweep deck of golref_delay, golref_phases and golref_bias, comparator on the bench bias (doc/attempts/timing_blocks.rst) |
@@ -111,9 +111,9 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | Bench | In CI | CPU at slow | Run |
 |---|---|---|---|
 | ota1_loop, ota2_loop | yes | 2 to 3 s | signoff sim |
-| reference, one mismatch sample (code search and one measuring pass of 9.45 us) | yes, 30 samples | 7.9 to 11.9 minutes | CI run |
-| drift (code search at each end, three temperatures from each end) | yes | 37 minutes (41 at fast, 60 at typical) | CI run |
-| startup (25 us of the whole converter) | yes | 14.5 minutes | CI run |
+| reference, one mismatch sample (code search and one measuring pass of 9.45 us) | yes, 30 samples | 6.5 to 9.9 minutes | CI run |
+| drift (code search at each end, three temperatures from each end) | yes | 33 minutes (39 at fast, 33 at typical) | CI run |
+| startup (25 us of the whole converter) | yes | 14.6 minutes | CI run |
 | conversion, frame only | no | 10 389 s at slow and -40 C and 9845 s at slow and 85 C for the whole 282 us frame (about 35 to 37 s a simulated us); 10 324 s at typical | hand runs of golref.conversion (doc/conversion.rst), make convert |
 | conversion, code search (six oscillator transients) | no | 327 s at typical | make convert, commit 13c8a23 |
 | conversion, reference deck at a fixed code | no | 233 s at typical | hand run, commit 7e2af73 |
@@ -121,7 +121,7 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | make calibration (34.5 us) | no | 1645 s at typical | hand run, commit 216ec46 |
 | make convergence (46 us at reltol 1e-4 and 1e-5) | no | 1770 s and 3433 s at typical | hand runs |
 
-One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 63 minutes of wall time and 399 minutes of CPU and ended SIGNOFF OPEN (commit 7e6a378). A conversion frame ran beside it on one core, so the time is an upper bound. The CI run of the figures above (commit 7e2af73, the same benches with the spread row still listed) took 65 minutes and 392 CPU minutes beside two other simulations. The 30 reference samples take about 290 CPU minutes and the drift bench holds three cores for 37 to 60 minutes, which keeps CI just above the 60-minute aim.
+One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 59 minutes of wall time and 406 minutes of CPU and ended SIGNOFF OPEN (commit c3cd652, with the machine otherwise idle but for a conversion frame in its first four minutes). Its 30 reference samples took 6.5 to 9.9 minutes each, 264 CPU minutes in all, the drift bench 33, 33 and 39 minutes at slow, typical and fast, and start-up 14.6, 14.2 and 13.3 minutes, which keeps CI just inside the 60-minute aim.
 
 ## Documents
 
