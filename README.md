@@ -2,7 +2,7 @@
 
 golref is a self-calibrating incremental delta-sigma monitor ADC for IHP SG13G2. It converts one differential monitor voltage into a 15-bit code against an equivalent reference near 1.18 V, and it needs no reference buffer and no decoupling capacitor. The bandgap is built into the first integrator. Capacitors precharged to avdd discharge for a fixed time t through diode-connected npn13G2 devices, and their PTAT and CTAT charges are dumped straight into the integrator's virtual ground. A controller calibrates t to 200 ns at start-up with an RC delay generator.
 
-Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24775 for 0.6 V, 0.046% of FS from the code that the reference deck predicts, at 110.6 uW. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run.
+Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24775 for 0.6 V, 0.046% of FS from the code that the reference deck predicts, at 110.6 uW. At the corners' temperature ends five of six points convert within 0.5% of FS, and at slow and 85 C the reference deck has no settled figure to compare with, because OTA1 runs out of tail headroom there. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run.
 
 ## Design
 
