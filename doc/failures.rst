@@ -274,7 +274,7 @@ Calibration failed at typical with t(32) at 200.38 ns
 
 t moved 1.1 to 1.3% over the supply range
   The delay generator's comparator drew its bias through an rppd from avdd, so its current and its
-  delay of about 6 ns followed the supply, and t at a held code moved 1.14 to 1.25% from 1.08 to
+  delay followed the supply, and t at a held code moved 1.14 to 1.25% from 1.08 to
   1.32 V against 1%. The comparator now mirrors the 1 uA ib_delay sink of golref_bias, which set
   nothing before, and t moves 0.71 to 0.82% (doc/attempts/timing_blocks.rst).
 
@@ -284,7 +284,7 @@ Common mode left off its conversion value by the reset cycles
   virtual grounds through a 1 um and 2 um transmission gate, which equalized the step of up to
   170 mV that phi2 puts across OTA1's inputs too slowly, and the common mode ended each reset
   cycle 4 to 19 mV from the last, as the comparator's decisions fell. An 8 um and 16 um gate
-  leaves at most 0.54 mV between reset cycles and 0.54 mV in the first conversion cycle
+  leaves at most 0.50 mV between reset cycles and 0.14 mV in the first conversion cycle
   (doc/attempts/calibration_then_frame.rst).
 
 Window counters gated from the clk domain

@@ -117,13 +117,13 @@ hand runs) was run with the gate widened:
      - 1.05
      - -0.78, +1.25, -0.41, -0.17, -0.03, +0.04
    * - 8 um, 16 um
-     - 0.54
-     - -0.54, +1.07, -0.38, -0.13, +0.01
+     - 0.50
+     - +0.14, -0.54, +1.07, -0.38, -0.13, +0.01
 
 The 8 um and 16 um gate is now in golref_int1. The common mode between reset cycles then moves by
-less than the bit alternation of conversion, and the first conversion cycle by 0.54 mV. The
-second conversion cycle still moves it by about 1.07 mV, as the first integrator's output takes
-its first full step, which is 0.07 mV over the check.
+less than the bit alternation of conversion, and the first two conversion cycles by 0.14 and
+0.54 mV. The third conversion cycle still moves it by about 1.07 mV, as the first integrator's
+output takes its first full steps, which is 0.07 mV over the check.
 
 
 Calibration run with the wider reset switch
@@ -152,5 +152,5 @@ The first step fell from 4.2 mV to 1.96 mV. Oscillator mode still leaves the com
 10 to 25 mV high, because the clock window discharges the reference capacitors for about 480 ns
 against t, and the two reset cycles now take it to within 2 mV of the conversion value. More reset
 cycles after calibration would take out most of the rest, but the run without oscillator mode
-shows that the second conversion cycle moves the common mode by about 1.07 mV on its own, as the
-first integrator takes its first full step, so the check stays missed at about 1.1 mV at best.
+shows that the third conversion cycle moves the common mode by about 1.07 mV on its own, as the
+first integrator takes its first full steps, so the check stays missed at about 1.1 mV at best.

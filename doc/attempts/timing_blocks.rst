@@ -159,8 +159,8 @@ because the comparator's bias current followed avdd. The next section gives the 
 Comparator on the bench bias
 ----------------------------
 
-The shared comparator took its bias from an rppd to vss, so its current, and with it its delay of
-about 6 ns, followed avdd by about 15% either way. The comparator now mirrors the 1 uA that
+The shared comparator took its bias from an rppd to vss, so its current, and with it its delay,
+followed avdd by about 15% either way (operating points at 1.08 and 1.32 V, typical). The comparator now mirrors the 1 uA that
 golref_bias sinks for the delay generator (ib_delay, which had been left unconnected), with a tail
 of 6.6 uA and a second stage of 3.3 uA as before. The same deck at code 32 (the sweep step of
 golref.trim with the bench's 1 uA and golref_bias added, schematic, hand runs of project
