@@ -3,11 +3,14 @@
 # the environment that .ci/run installs, where there is one
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CONFIG := signoff/golref.toml
+CORE_CONFIG := signoff/golref_dac_core.toml
 CODE ?= 32
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl unit signoff test convert convert-code convergence calibration oscillator trim crossed crossed-oscillator clean
+.PHONY: all rtl gds layout layout-picture unit signoff test convert convert-code convergence calibration oscillator trim crossed crossed-oscillator clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/golref_ctrl.vvp
 
@@ -15,11 +18,28 @@ build/golref_ctrl.vvp: rtl/golref_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -s golref_ctrl_cosim -o $@ $<
 
+# DAC core layout, and its extracted netlist without the shorted dummies
+gds: build/layout/golref_dac_core.gds
+
+build/layout/golref_dac_core.gds: layout/golref_dac_core.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r $< -rd out=build/layout
+
+layout: build/layout/golref_dac_core.extracted.spice
+
+build/layout/golref_dac_core.extracted.spice: build/layout/golref_dac_core.gds golref/extracted.py
+	signoff extract $(CORE_CONFIG) golref_dac_core
+	$(PYTHON) -m golref.extracted build/extracted/golref_dac_core.spice $@
+
+# the committed picture of the layout
+layout-picture:
+	$(KLAYOUT) -r layout/golref_dac_core.py -rd out=build/layout -rd picture=doc/golref_dac_core_layout.png
+
 unit: rtl
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 test: unit signoff
 

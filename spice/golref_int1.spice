@@ -8,7 +8,7 @@ XSP avdd vss vinp cinp p1 p1b golref_input_switch
 XSN avdd vss vinn cinn p1 p1b golref_input_switch
 
 * Dump C_IN and the reference charges
-XDAC avdd vss cinp cinn vgp vgn p1a p1ab p2 p2b pre_b rp rp_b dc dc_b xp xpb xn xnb golref_dac_core
+XDAC avdd vss cinp cinn vgp vgn p1a p2 p2b pre_b rp dc xp xpb xn xnb golref_dac_core
 
 * Integrate
 * Charge on vgp lifts outp, so vgp is the inverting input.

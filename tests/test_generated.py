@@ -46,7 +46,8 @@ def test_dac_core_capacitors():
     for line in CORE.read_text().splitlines():
         if "cap_cmim" in line and line.startswith("X"):
             pair = tuple(line.split()[1:3])
-            units[pair] = round(capacitance_ff(line) / UNIT_FF, 2)
+            units[pair] = units.get(pair, 0) + capacitance_ff(line) / UNIT_FF
+    units = {pair: round(count, 2) for pair, count in units.items()}
     assert units == {("righta", "lefta"): 64, ("rightb", "leftb"): 64, ("righta", "leftc"): 9,
                      ("rightb", "leftz"): 9, ("rinp", "cinp"): 8, ("rinn", "cinn"): 8}
 
