@@ -27,8 +27,10 @@ build/layout/golref_dac_core.gds: layout/golref_dac_core.py
 
 layout: build/layout/golref_dac_core.extracted.spice
 
-build/layout/golref_dac_core.extracted.spice: build/layout/golref_dac_core.gds golref/extracted.py
-	signoff extract $(CORE_CONFIG) golref_dac_core
+# The sign-off configurations name the project's netlist, so Magic's comes from a configuration
+# of its own.
+build/layout/golref_dac_core.extracted.spice: build/layout/golref_dac_core.gds spice/golref_dac_core.spice golref/extracted.py
+	signoff extract layout/magic_extract.toml golref_dac_core
 	$(PYTHON) -m golref.extracted build/extracted/golref_dac_core.spice $@
 
 # the committed picture of the layout

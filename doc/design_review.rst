@@ -4,7 +4,9 @@ Design review
 The plan of golref was reviewed before design by reviewers who had no part in it, working concrete
 cases by reading. A second reading of the plan against the specification added cases R1 and R2.
 The first transistor cut was then read with short single-bench runs and a study of its simulation
-cost (FC1 to FC9), and the revised plan was read once more (RP1 to RP4). Each
+cost (FC1 to FC9), and the revised plan was read once more (RP1 to RP4). The design of the corner
+runs was read against its own records (CR1 to CR4), and the budgets revised after it once more
+(RB1 to RB5). Each
 row gives the failing case, its severity, the fix now in the design or the reason for none, and the
 test or run that covers it. A run named as pending is on the list that CI prints (signoff/pending).
 
@@ -218,3 +220,68 @@ test or run that covers it. A run named as pending is on the list that CI prints
        mode, 10 to 25 mV above its conversion value, instead of draining. The first conversion
        cycle's step fell from 4.2 mV to 1.96 mV with a wider reset switch, and is pending
        (``calibration_run``).
+   * - CR1
+     - A frame at typical and at the six corner points took 9269 to 10 498 CPU s, 83% of it device
+       evaluation at about 7 ms a Newton iteration and 6300 iterations a simulated us, so no
+       conversion row can be signed off in CI.
+     - serious
+     - Open. The frame's device and iteration budgets (about 220 MOS, a preset start) are not built
+       yet.
+     - ``conversion_typical``, ``conversion_corners``, ``power`` and ``model_agreement``, pending.
+   * - CR2
+     - At slow and -40 C the frame converts 0.492% of FS below the reference deck's prediction, at
+       typical and -40 C 0.159%, and hot at most 0.012%.
+     - serious
+     - Open. The cause has not been traced from the frame's waveforms yet.
+     - ``conversion_corners``, pending, with the hand runs of doc/conversion.rst.
+   * - CR3
+     - CI spent 406 CPU minutes before any conversion: reference samples of 6.5 to 9.9 minutes, drift
+       33 to 39 minutes a corner, start-up 13 to 15 minutes.
+     - serious
+     - Open for the reference, drift and start-up decks of the models configuration. The drawn DAC
+       core's drift bench runs the extracted core and the first integrator alone (RB1).
+     - README CPU table and the timed CI run.
+   * - CR4
+     - The lockstep co-simulated trim search costs 4 to 7 CPU hours a corner.
+     - serious
+     - Open. The search by relaxation against oscillator transients is not built into the trim bench
+       yet.
+     - ``trim_search``, ``trim_range_low`` and ``trim_range_high``, pending.
+   * - RB1
+     - Once the DAC core is drawn, drift runs in both configurations, and six whole-path drift runs
+       with the other benches do not fit 100 minutes of CI on 8 cores.
+     - serious
+     - The analog configuration's drift bench (benches/drift_core.sp) simulates the extracted DAC core
+       with the first integrator only, driven by the bench's own phases through 1 kohm with t set at
+       200 ns, without the phase generator, delay generator, comparator or search. The models
+       configuration keeps the whole reference path with its calibrated code.
+     - ``golref_dac_core`` drift bench at three corners and the timed CI run in the README.
+   * - RB2
+     - A 60-minute corner point needs about 2500 Newton iterations a simulated us with 220 MOS, near
+       the 2200 floor measured with every timing block ideal.
+     - serious
+     - Open. The 20-cycle measurement at slow on the extracted core is recorded in
+       doc/attempts/extracted_core_cpu.rst; the iteration budget per block is later work.
+     - ``conversion_corners``, pending.
+   * - RB3
+     - The reference sample already used its levers (a preset common mode, 3.3 periods of oscillator,
+       measurement from cycle 6), so 3 minutes a sample cannot be reached by them.
+     - serious
+     - Open. The targets of the reference, drift and start-up decks follow the frame's device budget.
+     - README CPU table.
+   * - RB4
+     - The extracted netlist holds every device that Magic extracts, so a dummy ring of npn13G2 would
+       add 0.5 to 0.8 ms an iteration wherever the extracted core is simulated.
+     - serious
+     - Both configurations simulate the project's own extracted netlist, written in the build by
+       golref.extracted from Magic's by dropping every device whose terminals all sit on one net:
+       76 dummy npn13G2 and 62 dummy capacitor units. signoff checks that it matches the schematic
+       and holds at least half of Magic's capacitance.
+     - tests/test_extracted.py; LVS and extraction of ``golref_dac_core``; the CPU of the extracted
+       benches in the README.
+   * - RB5
+     - The search sets half the oscillator period, which runs 0.80 ns (typical) to 1.23 ns (slow)
+       longer than t, so a slow die can land 5.14 ns from 200 ns.
+     - moderate
+     - Open. The gap is not yet cancelled in the target count or the comparator.
+     - ``trim_search`` and ``trim_model``, pending.

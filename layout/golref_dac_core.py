@@ -521,9 +521,14 @@ CHANNEL_START = 3.0  # um above the parts' top edge
 PORTS = ["avdd", "vss", "cinp", "cinn", "vgp", "vgn", "p1a", "p2", "p2b", "pre_b", "rp", "dc",
          "xp", "xpb", "xn", "xnb"]
 
-# inner nets first, ports above them so that their tracks run out to the left edge freely
-TRACK_ORDER = ["lefta", "leftb", "leftc", "leftz", "emita", "emitb", "emitc", "righta", "rightb",
-               "rinp", "rinn"] + PORTS
+# Channel tracks from the parts upwards
+# vss runs between the sampled left plates and beside the right plates, so that no two of them
+# share a long edge. Every vss track spans the channel and meets every vss riser.
+TRACK_ORDER = ["lefta", "vss", "leftb", "vss", "leftc", "vss", "leftz", "vss", "emita", "emitb",
+               "emitc", "vss", "righta", "vss", "rightb", "vss", "rinp", "vss", "rinn", "vss",
+               "cinp", "cinn", "avdd", "vgp", "vss", "vgn", "p1a", "p2", "p2b", "pre_b", "rp",
+               "dc", "xp", "xpb", "xn", "xnb"]
+SHIELD = "vss"
 
 
 def _box(cell, layer, left, bottom, right, top):
@@ -552,26 +557,34 @@ def draw_core(ly, parts):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(shift)))
         terminals += [(net, terminal.moved(shift)) for net, terminal in part_terminals.items()]
         x += box.width() + GAP
-    left_edge = -GAP
+    left_edge, right_edge = -GAP, x - GAP
 
-    # route each net on its own channel track
+    # check the nets against the channel
     unknown = {net for net, _ in terminals} - set(TRACK_ORDER)
     if unknown:
         raise ValueError(f"nets without a channel track: {sorted(unknown)}")
+    tracks = {}
     for index, net in enumerate(TRACK_ORDER):
-        y = CHANNEL_START + index * PITCH
+        tracks.setdefault(net, []).append(CHANNEL_START + index * PITCH)
+
+    # route each net on its own tracks
+    for net, heights in tracks.items():
         risers = [terminal for name, terminal in terminals if name == net]
         if not risers:
             raise ValueError(f"net {net} reaches no part")
         xs = [riser.center().x for riser in risers]
         start = left_edge if net in PORTS else min(xs) - TRACK / 2
-        _box(top, metal3, start, y, max(xs) + TRACK / 2, y + TRACK)
+        end = right_edge if net == SHIELD else max(xs) + TRACK / 2
+        for y in heights:
+            _box(top, metal3, start, y, end, y + TRACK)
+            for riser in risers:
+                _via3(top, ly, riser.center().x, y + TRACK / 2)
         for riser in risers:
-            _box(top, metal4, riser.left, riser.bottom, riser.right, y + TRACK)
-            _via3(top, ly, riser.center().x, y + TRACK / 2)
+            _box(top, metal4, riser.left, riser.bottom, riser.right, max(heights) + TRACK)
 
         # label ports at the left edge
         if net in PORTS:
+            y = heights[0]
             _box(top, metal3_pin, left_edge, y, left_edge + TRACK, y + TRACK)
             top.shapes(metal3_text).insert(pya.DText(net, left_edge + TRACK / 2, y + TRACK / 2))
     return top
