@@ -30,6 +30,7 @@ XVCM avdd vss vcm golref_vcm
 * precharge ends at 20 ns, phi_dc runs 200 ns from 21 ns, rp opens 1 ns before dc falls, and
 * phi2 starts 1.5 ns after phi1 ends. Each phase has 1 ns edges behind 1 kohm, about the output
 * resistance of the phase generator's drivers.
+* t is the width of dc at half swing.
 .param t_dc=200n
 Vp1a p1a_s 0 PULSE(0 {dvdd} 1n 1n 1n 498n 1u)
 Vp1ab p1ab_s 0 PULSE({dvdd} 0 1n 1n 1n 498n 1u)
@@ -38,10 +39,10 @@ Vp1b p1b_s 0 PULSE({dvdd} 0 1.5n 1n 1n 498n 1u)
 Vp2 p2_s 0 PULSE({dvdd} 0 0 0.5n 1n 502.5n 1u)
 Vp2b p2b_s 0 PULSE(0 {dvdd} 0 0.5n 1n 502.5n 1u)
 Vpre pre_b_s 0 PULSE(0 {dvdd} 20n 1n 1n 482n 1u)
-Vrp rp_s 0 PULSE(0 {dvdd} 1n 1n 1n {t_dc + 19n} 1u)
-Vrpb rp_b_s 0 PULSE({dvdd} 0 1n 1n 1n {t_dc + 19n} 1u)
-Vdc dc_s 0 PULSE(0 {dvdd} 21n 1n 1n {t_dc} 1u)
-Vdcb dc_b_s 0 PULSE({dvdd} 0 21n 1n 1n {t_dc} 1u)
+Vrp rp_s 0 PULSE(0 {dvdd} 1n 1n 1n {t_dc + 18n} 1u)
+Vrpb rp_b_s 0 PULSE({dvdd} 0 1n 1n 1n {t_dc + 18n} 1u)
+Vdc dc_s 0 PULSE(0 {dvdd} 21n 1n 1n {t_dc - 1n} 1u)
+Vdcb dc_b_s 0 PULSE({dvdd} 0 21n 1n 1n {t_dc - 1n} 1u)
 Rp1a p1a_s p1a 1k
 Rp1ab p1ab_s p1ab 1k
 Rp1 p1_s p1 1k
