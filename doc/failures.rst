@@ -335,3 +335,27 @@ Mismatch samples read as unsettled
   the bit high, whose whole difference must stay within 1 mV. One sample then stopped on a tiny step
   in its longer transient, so the measured transient is limited to 5 ns steps as in the frame. In
   the next CI run all 30 samples settled in one pass (0.01 to 0.29 mV) and the spread row was met.
+
+DAC core layout
+---------------
+
+No npn extracted from the array
+  The first npn array drew one pSD box over every device. The npn13G2 PCell's own pSD is a ring
+  with a hole over the transistor, so the box turned the collector diffusion into p+. DRC passed,
+  but Magic found no npn and shorted lefta, leftb and leftc to the substrate. pSD is now drawn only
+  in the gaps between device outlines.
+
+Untied npn substrate
+  LVS reported an untied substrate on a lone npn13G2, because the PCell's 0.5 um tie ring has no
+  contacts. Every device's ring is now contacted and strapped to vss on Metal1.
+
+Capacitor dummies on floating nets
+  The first capacitor array left its outer dummies on local nets. LVS still passed, because it
+  drops shorted dummies, and the fault showed only in the extracted netlist. Both plates of every
+  dummy now sit on vss.
+
+Extracted netlist written from itself
+  Once the configurations named the project's extracted netlist, ``signoff extract`` returned that
+  netlist instead of Magic's, so the build dropped no dummies and kept a stale layout's
+  capacitance. Magic's netlist now comes from layout/magic_extract.toml, which names no netlist of
+  the project's.

@@ -366,23 +366,25 @@ def draw_switches(ly):
 
 # capacitor array
 
-CAPS_PITCH = 14.0
+CAPS_PITCH = 18.0
 CAPS_SIDE = 8.11
 
-# Interior groups, top row first. The ring of dummies is added around it.
+# Interior groups, top row first. Every half row reaches the centre gap, and the ring of
+# dummies is added around the whole map.
 CAPS_MAP = [
-    "DABABABABABABD",
-    "ABABABABABABAB",
-    "BABABABABABABA",
-    "ABABABABABABAB",
-    "BABZBADDBACABA",
-    "CZCNPNPNPNPZCZ",
-    "ZCZPNPNPNPNCZC",
-    "ABACABCZABZBAB",
-    "BABABABABABABA",
-    "ABABABABABABAB",
-    "BABABABABABABA",
-    "DBABABABABABAD",
+    "AAAAAAAABBBBBBBB",
+    "BBBBBBBBAAAAAAAA",
+    "AAAAAAAABBBBBBBB",
+    "BBBBBBBBAAAAAAAA",
+    "DDDDNNNNPPPPDDDD",
+    "DDDDZZZZCCCCDDDD",
+    "DDDDDDDCZDDDDDDD",
+    "DDDDCCCCZZZZDDDD",
+    "DDDDPPPPNNNNDDDD",
+    "BBBBBBBBAAAAAAAA",
+    "AAAAAAAABBBBBBBB",
+    "BBBBBBBBAAAAAAAA",
+    "AAAAAAAABBBBBBBB",
 ]
 
 # Top plate and bottom plate net of each group
@@ -396,118 +398,208 @@ CAPS_NETS = {
     "D": ("vss", "vss"),
 }
 
-# Spine gap of each net, gap k lying right of ring column k
-CAPS_SPINES = {
-    "righta": 2, "lefta": 3, "leftc": 4, "rinp": 5, "cinp": 6, "vss": 7,
-    "cinn": 8, "rinn": 9, "leftz": 10, "leftb": 11, "rightb": 12,
-}
-
-# Track order in a channel. It is reversed in every other channel so that the stubs of
-# each net cross the other lanes about equally often, which keeps the A and B sides balanced.
-CAPS_TRACKS = [
-    "lefta", "righta", "leftc", "rinp", "cinp", "vss",
-    "cinn", "rinn", "leftz", "rightb", "leftb",
+# Trunk slots across the centre gap, left to right. Odd slots carry a Metal3 lane over a
+# grounded Metal2 stripe, even ones a Metal2 lane under a grounded Metal3 stripe.
+CAPS_SLOTS = [
+    None, "leftc", "cinp", "righta", "rinp", "lefta", None,
+    "leftb", "rinn", "rightb", "cinn", "leftz", None,
 ]
+CAPS_SLOT_PITCH = 0.65
+
+# Terminals stand 8.2 um apart, beyond the 8 um side halo of the extraction deck.
+CAPS_TERMINAL_PITCH = 9.2
 
 
-def _caps_box(cell, layer, box, trans=pya.DTrans()):
-    cell.shapes(layer).insert(trans * pya.DBox(*box))
+def _caps_box(region, x1, y1, x2, y2):
+    region.insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).to_itype(0.001))
 
 
-def _caps_via(cell, layer, x, y, size, trans=pya.DTrans()):
-    _caps_box(cell, layer, (x - size / 2, y - size / 2, x + size / 2, y + size / 2), trans)
+def _caps_via(region, x, y, size):
+    _caps_box(region, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def draw_caps(ly):
     cell = ly.create_cell("golref_dac_caps")
-    metal3 = ly.layer(30, 0)
-    via3 = ly.layer(49, 0)
-    metal4 = ly.layer(50, 0)
-    via4 = ly.layer(66, 0)
-    metal5 = ly.layer(67, 0)
-    topvia1 = ly.layer(125, 0)
-    topmetal1 = ly.layer(126, 0)
+    layers = {
+        "metal2": 10, "via2": 29, "metal3": 30, "via3": 49, "metal4": 50,
+        "via4": 66, "metal5": 67, "topvia1": 125, "topmetal1": 126,
+    }
+    shapes = {name: pya.Region() for name in layers}
+    metal2, via2, metal3, via3, metal4 = (shapes[name] for name in list(layers)[:5])
+    via4, metal5, topvia1, topmetal1 = (shapes[name] for name in list(layers)[5:])
+    ground3 = pya.Region()
+    cuts = pya.Region()
+    holes = pya.Region()
     pitch = CAPS_PITCH
-    plate = 0.6
-    lane_width = 0.26
-    lane_pitch = 0.5
+    side = CAPS_SIDE
     unit = ly.create_cell("cmim", "SG13_dev", {"w": "8.11u", "l": "8.11u"})
 
     # Add the dummy ring
     columns = len(CAPS_MAP[0]) + 2
     grid = ["D" * columns] + ["D" + row + "D" for row in reversed(CAPS_MAP)] + ["D" * columns]
     rows = len(grid)
+    inner = columns // 2 - 1
+    gap_left = inner * pitch + side + 0.6
+    gap_right = (inner + 1) * pitch - 0.6
+    centre = (gap_left + gap_right) / 2
+    ring_top = (rows - 1) * pitch
+    top = ring_top + side + 0.6
+    middle = len(CAPS_SLOTS) // 2
 
-    # Locate the spines
-    gap_offset = (pitch + CAPS_SIDE) / 2
-    spine_x = {net: gap * pitch + gap_offset for net, gap in CAPS_SPINES.items()}
-    ground_spines = [-pitch + gap_offset, spine_x["vss"], (columns - 1) * pitch + gap_offset]
+    def slot_x(slot):
+        return centre + (slot - middle) * CAPS_SLOT_PITCH
 
-    # Place units with their taps
-    taps = [[] for _ in range(rows)]
+    def slot_rank(slot):
+        return min(slot, len(CAPS_SLOTS) - 1 - slot)
+
+    def lane_layer(slot):
+        return metal3 if slot % 2 else metal2
+
+    # Place the units
     for row in range(rows):
         for column in range(columns):
-            top_net, bottom_net = CAPS_NETS[grid[row][column]]
-            trans = pya.DTrans(column * pitch, row * pitch)
+            cell.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(column * pitch, row * pitch)))
 
-            # Mirror the right half
-            if 2 * column >= columns:
-                trans = pya.DTrans(pya.DTrans.M90, column * pitch + CAPS_SIDE, row * pitch)
-            cell.insert(pya.DCellInstArray(unit.cell_index(), trans))
+            # Short each dummy on the side facing the centre
+            if grid[row][column] == "D":
+                x = column * pitch + side if column <= inner else column * pitch
+                step = 1 if column <= inner else -1
+                y = row * pitch
+                _caps_box(topmetal1, x - 0.61 * step, y + 0.4, x + 1.94 * step, y + 2.04)
+                _caps_via(topvia1, x + 1.21 * step, y + 1.22, 0.42)
+                _caps_box(metal5, x + 0.4 * step, y + 0.3, x + 1.52 * step, y + 2.14)
 
-            # Tab the top plate out into the side gap
-            _caps_box(cell, topmetal1, (7.5, 0.4, 10.05, 2.04), trans)
-            _caps_via(cell, topvia1, 9.32, 1.22, 0.42, trans)
-            _caps_box(cell, metal5, (9.01, 0.3, 9.63, 1.53), trans)
-            _caps_via(cell, via4, 9.32, 0.495, 0.19, trans)
-            tap = trans * pya.DPoint(9.32, 0.64)
-            taps[row].append((top_net, tap.x, tap.y))
-
-            # Drop the bottom plate from its lower rim
-            _caps_via(cell, via4, CAPS_SIDE / 2, -0.3, 0.19, trans)
-            tap = trans * pya.DPoint(CAPS_SIDE / 2, -0.155)
-            taps[row].append((bottom_net, tap.x, tap.y))
-
-    # Route each row into the channel below it
-    lane_top = -plate - 0.15 - lane_width / 2
-    lane_floor = -(pitch - CAPS_SIDE) + plate + 0.15 + lane_width / 2
-    spine_span = {}
+    # Strap neighbours of one group
     for row in range(rows):
-        lanes = {}
-        for net, x, _ in taps[row]:
-            lanes.setdefault(net, []).append(x)
-        order = [net for net in CAPS_TRACKS if net in lanes]
-        if row % 2:
-            order.reverse()
-        assert lane_top - (len(order) - 1) * lane_pitch >= lane_floor, "channel too narrow"
+        y = row * pitch
+        for column in range(columns - 1):
+            group = grid[row][column]
 
-        # Draw lanes, stubs and vias
-        for track, net in enumerate(order):
-            y = row * pitch + lane_top - track * lane_pitch
-            spines = ground_spines if net == "vss" else [spine_x[net]]
-            xs = lanes[net] + spines
-            _caps_box(cell, metal3, (min(xs) - 0.2, y - lane_width / 2,
-                                     max(xs) + 0.2, y + lane_width / 2))
-            for tap_net, x, tap_y in taps[row]:
-                if tap_net == net:
-                    _caps_box(cell, metal4, (x - 0.15, y - 0.145, x + 0.15, tap_y))
-                    _caps_via(cell, via3, x, y, 0.19)
-            for spine in spines:
-                _caps_via(cell, via3, spine, y, 0.19)
-                low, high = spine_span.get(spine, (y, y))
-                spine_span[spine] = (min(low, y), max(high, y))
+            # Keep the centre gap for the trunk, but strap the bottom ring across it to ground the roof
+            if group != grid[row][column + 1] or (column == inner and row != 0):
+                continue
+            x = column * pitch
+            if group == "D":
+                _caps_box(metal5, x + side + 0.4, y + 6.0, x + pitch - 0.4, y + 6.5)
+                continue
 
-    # Run the spines up to the top edge
-    top = (rows - 1) * pitch + CAPS_SIDE + plate + 1.0
-    terminals = {}
-    for spine, (low, high) in spine_span.items():
-        net = next((name for name, x in spine_x.items() if x == spine), None)
-        if net:
-            high = top
-            terminals[net] = pya.DBox(spine - 0.5, top - 1.5, spine + 0.5, top)
-        else:
-            high += 0.3
-        _caps_box(cell, metal4, (spine - 0.5, low - 0.3, spine + 0.5, high))
+            # Turn the right half over so that both halves match
+            low, high = (1.0, 6.0) if column < inner else (side - 2.64, side - 6.5)
+            _caps_box(topmetal1, x + side - 0.61, y + low, x + pitch + 0.61, y + low + 1.64)
+            _caps_box(metal5, x + side + 0.4, y + high, x + pitch - 0.4, y + high + 0.5)
+    for column in (0, columns - 1):
+        for row in range(rows - 1):
+            x = column * pitch + side / 2
+            _caps_box(metal5, x - 0.25, row * pitch + side + 0.4, x + 0.25, (row + 1) * pitch - 0.4)
+
+    # Drop one half row into its lanes
+    lanes = {}
+
+    def drop(row, group, step):
+        top_net, bottom_net = CAPS_NETS[group]
+        edge = inner * pitch + side if step > 0 else (inner + 1) * pitch
+        y = row * pitch
+
+        def at(offset):
+            return y + offset if step > 0 else y + side - offset
+
+        _caps_box(topmetal1, edge - 0.61 * step, at(5.0), edge + 1.94 * step, at(6.64))
+        _caps_via(topvia1, edge + 1.21 * step, at(5.82), 0.42)
+        for net, start, height, width in ((top_net, 0.9, 5.82, 0.62), (bottom_net, 0.4, 7.45, 0.5)):
+            slot = CAPS_SLOTS.index(net)
+            x = slot_x(slot)
+            _caps_box(metal5, edge + start * step, at(height) - width / 2, x + 0.31 * step, at(height) + width / 2)
+            stack(slot, x, at(height))
+            lanes[net] = min(lanes.get(net, y), y)
+
+    def stack(slot, x, y):
+        _caps_via(via4, x, y, 0.19)
+        _caps_via(metal4, x, y, 0.38)
+        _caps_via(holes, x, y, 0.98)
+        _caps_via(via3, x, y, 0.19)
+        if lane_layer(slot) == metal2:
+            _caps_box(metal3, x - 0.12, y - 0.31, x + 0.12, y + 0.31)
+            _caps_box(cuts, x - 0.3, y - 0.55, x + 0.3, y + 0.55)
+            _caps_via(via2, x, y, 0.19)
+
+    for row in range(1, rows - 1):
+        drop(row, grid[row][inner], 1)
+        drop(row, grid[row][inner + 1], -1)
+
+        # Split the two drops with a grounded strip
+        y = row * pitch + side / 2
+        _caps_box(metal5, gap_left + 0.4, y - 0.25, gap_right - 0.4, y + 0.25)
+        for x in (gap_left + 1.0, centre, gap_right - 1.0):
+            _caps_via(via4, x, y, 0.19)
+
+    # Lay the trunk stripes
+    floor = 9.5
+    roof_top = ring_top - 0.3
+    turns = {net: ring_top + 0.45 + (slot_rank(slot) - 1) * 1.35 for slot, net in enumerate(CAPS_SLOTS) if net}
+    gaps = [row * pitch + (side + pitch) / 2 for row in range(rows - 1)]
+    for slot, net in enumerate(CAPS_SLOTS):
+        x = slot_x(slot)
+        if net is None:
+            ceiling = max(turns.values()) + 0.5 if slot == middle else roof_top
+            _caps_box(metal2, x - 0.12, floor, x + 0.12, ceiling)
+            _caps_box(ground3, x - 0.12, floor, x + 0.12, ceiling)
+            for y in gaps + ([roof_top + 1.0, ceiling - 0.3] if slot == middle else []):
+                _caps_via(via2, x, y, 0.19)
+            continue
+        lane = lane_layer(slot)
+        _caps_box(lane, x - 0.12, lanes[net] + 0.3, x + 0.12, turns[net] + 0.15)
+        _caps_box(ground3 if lane == metal2 else metal2, x - 0.12, floor, x + 0.12, turns[net] - 0.6)
+
+        # Ground the Metal2 stripe under a Metal3 lane at its foot
+        if lane == metal3:
+            _caps_box(metal3, x - 0.12, floor, x + 0.12, floor + 0.7)
+            _caps_via(via2, x, floor + 0.35, 0.19)
+            _caps_via(via3, x, floor + 0.35, 0.19)
+    for slot, net in enumerate(CAPS_SLOTS):
+        if net is None or lane_layer(slot) == metal2:
+            for y in gaps:
+                _caps_via(via3, slot_x(slot), y, 0.19)
+
+    # Roof the trunk and tie it to the bottom ring
+    roof = pya.Region()
+    _caps_box(roof, gap_left, 1.0, gap_right, roof_top)
+    metal4 += roof - holes
+    metal3 += ground3 - cuts
+    for x in (gap_left + 1.0, centre, gap_right - 1.0):
+        _caps_via(via4, x, 6.25, 0.19)
+
+    # Raise the ground terminal from the roof
+    terminals = {"vss": pya.DBox(centre - 0.5, top - 1.5, centre + 0.5, top)}
+    _caps_box(metal4, centre - 0.15, roof_top - 0.5, centre + 0.15, top)
+    _caps_box(metal4, centre - 0.5, top - 1.5, centre + 0.5, top)
+    for y in (roof_top + 1.0, max(turns.values()) + 0.2):
+        _caps_via(via3, centre, y, 0.19)
+
+    # Fan the lanes out under the top ring
+    for slot, net in enumerate(CAPS_SLOTS):
+        if net is None:
+            continue
+        x = slot_x(slot)
+        y = turns[net]
+        step = 1 if slot < middle else -1
+        rank = slot_rank(slot)
+        terminal = centre - step * CAPS_TERMINAL_PITCH * (middle - rank)
+        _caps_via(via3, x, y, 0.19)
+        if lane_layer(slot) == metal2:
+            _caps_box(metal3, x - 0.12, y - 0.31, x + 0.12, y + 0.31)
+            _caps_via(via2, x, y, 0.19)
+        _caps_box(metal4, terminal, y - 0.15, x + 0.15 * step, y + 0.15)
+        _caps_box(metal4, terminal - 0.5, y - 0.15, terminal + 0.5, top)
+        terminals[net] = pya.DBox(terminal - 0.5, top - 1.5, terminal + 0.5, top)
+
+        # Guard this run and riser from the next ones in
+        if rank < middle - 1:
+            guard = terminal + CAPS_TERMINAL_PITCH / 2 * step
+            _caps_box(metal4, guard - 0.2 * step, y + 0.525, centre, y + 0.825)
+            _caps_box(metal4, guard - 0.2, y + 0.525, guard + 0.2, top - 0.5)
+
+    for name, number in layers.items():
+        cell.shapes(ly.layer(number, 0)).insert(shapes[name].merged())
     return cell, terminals
 
 
