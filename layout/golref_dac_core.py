@@ -370,7 +370,9 @@ CAPS_PITCH = 18.0
 CAPS_SIDE = 8.11
 
 # Interior groups, top row first. Every half row reaches the centre gap, and the ring of
-# dummies is added around the whole map.
+# dummies is added around the whole map. The last A and B units have a row of their own
+# above the odd C and Z units, because no map of 13 rows keeps CC within 0.06 pitch of
+# the centre.
 CAPS_MAP = [
     "AAAAAAAABBBBBBBB",
     "BBBBBBBBAAAAAAAA",
@@ -378,6 +380,7 @@ CAPS_MAP = [
     "BBBBBBBBAAAAAAAA",
     "DDDDNNNNPPPPDDDD",
     "DDDDZZZZCCCCDDDD",
+    "DDDDDDDABDDDDDDD",
     "DDDDDDDCZDDDDDDD",
     "DDDDCCCCZZZZDDDD",
     "DDDDPPPPNNNNDDDD",

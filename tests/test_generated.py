@@ -48,7 +48,7 @@ def test_dac_core_capacitors():
             pair = tuple(line.split()[1:3])
             units[pair] = units.get(pair, 0) + capacitance_ff(line) / UNIT_FF
     units = {pair: round(count, 2) for pair, count in units.items()}
-    assert units == {("righta", "lefta"): 64, ("rightb", "leftb"): 64, ("righta", "leftc"): 9,
+    assert units == {("righta", "lefta"): 65, ("rightb", "leftb"): 65, ("righta", "leftc"): 9,
                      ("rightb", "leftz"): 9, ("rinp", "cinp"): 8, ("rinn", "cinn"): 8}
 
 

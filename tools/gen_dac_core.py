@@ -4,7 +4,7 @@ import sys
 UNIT_SIDE = 8.11  # um, one 0.1 pF cap_cmim unit
 DIFF = 0.3  # source/drain extension, um
 
-REF1_UNITS = 64
+REF1_UNITS = 65
 REF2_UNITS = 9
 IN_UNITS = 8
 A_DEVICES = 16
