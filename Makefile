@@ -40,8 +40,11 @@ layout-picture:
 unit: rtl
 	$(PYTHON) -m pytest -q
 
+# Both configurations run side by side; the drawn core's log is printed once both have ended.
 signoff: rtl layout
-	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	signoff run $(CORE_CONFIG) > build/core_signoff.log 2>&1 & core=$$!; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; cat build/core_signoff.log; exit $$status
 
 test: unit signoff
 

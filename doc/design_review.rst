@@ -31,8 +31,11 @@ test or run that covers it. A run named as pending is on the list that CI prints
    * - DR2
      - A capacitor ratio of 8 leaves 190 to 350 ppm/C with the kit's npn13G2 card.
      - serious
-     - 0.1 pF units; C_IN 8 units, C_REF2 9 units, C_REF1 chosen by a sweep of the drift deck.
-     - Recorded sweep in doc/attempts/dr2_ratio_sweep.rst; drift row (on the extracted core: pending).
+     - 0.1 pF units; C_IN 8 units, C_REF2 9 units, C_REF1 chosen by a sweep of the drift deck, and
+       65 units a side after a sweep on the extracted core.
+     - Recorded sweeps in doc/attempts/dr2_ratio_sweep.rst and doc/attempts/dac_core_layout.rst.
+       Drift row of the drawn core: 66.9 ppm/C at slow and 46.6 ppm/C at fast; typical pending
+       (FC3).
    * - DR3
      - Two A devices give a 3 sigma spread of about 3.1% at slow.
      - serious
@@ -255,7 +258,8 @@ test or run that covers it. A run named as pending is on the list that CI prints
        with the first integrator only, driven by the bench's own phases through 1 kohm with t set at
        200 ns, without the phase generator, delay generator, comparator or search. The models
        configuration keeps the whole reference path with its calibrated code.
-     - ``golref_dac_core`` drift bench at three corners and the timed CI run in the README.
+     - ``golref_dac_core`` drift bench at three corners (about 7 minutes of CPU a corner) and the
+       timed CI run in the README.
    * - RB2
      - A 60-minute corner point needs about 2500 Newton iterations a simulated us with 220 MOS, near
        the 2200 floor measured with every timing block ideal.

@@ -339,6 +339,8 @@ Mismatch samples read as unsettled
 DAC core layout
 ---------------
 
+The figures of this section come from the extracted layout.
+
 No npn extracted from the array
   The first npn array drew one pSD box over every device. The npn13G2 PCell's own pSD is a ring
   with a hole over the transistor, so the box turned the collector diffusion into p+. DRC passed,
@@ -353,6 +355,17 @@ Capacitor dummies on floating nets
   The first capacitor array left its outer dummies on local nets. LVS still passed, because it
   drops shorted dummies, and the fault showed only in the extracted netlist. Both plates of every
   dummy now sit on vss.
+
+Left plates coupled to the right plates by the array's routing
+  The first capacitor array routed each row on 0.26 um Metal3 lanes at 0.5 um pitch, the width of
+  the array next to lanes of other nets. leftc coupled 96 fF to righta (6% of C_REF2) and 29 fF to
+  rinp, so Vref_eq fell with temperature and the extracted core drifted 124 ppm/C at fast. The array
+  now has an 18 um pitch, beyond the extraction's side halo, with straps inside each half row and
+  a shielded centre trunk, and no two signal nets couple by more than 0.2 fF there.
+
+Drift null moved on the extracted core
+  With the array revised, the extracted core still drifted 75.9 ppm/C at fast and 40.1 ppm/C at slow
+  with 64 C_REF1 units a side. One unit more a side gives 46.6 and 66.9 ppm/C.
 
 Extracted netlist written from itself
   Once the configurations named the project's extracted netlist, ``signoff extract`` returned that

@@ -75,23 +75,32 @@ C_REF1 on the extracted core
 
 Vref_eq rises with temperature at slow and falls at fast, so the two corners pull C_REF1 in opposite
 directions. One more unit a side adds 0.125 dVBE to Vref_eq, which a linear estimate from the
-64-unit runs puts at about 50 ppm/C at fast and 65 ppm/C at slow. The drift bench was run with one
-unit added across each C_REF1 in the deck (65 units a side, scratch deck in build/sweep):
+64-unit runs puts at about 50 ppm/C at fast and 65 ppm/C at slow. Two more units would take slow to
+about 89 ppm/C. The drift bench was first run with one unit added across each C_REF1 in a scratch
+copy of the deck, and its -40 C points agreed with the estimate within 0.05 mV (1.17440, 1.18435 and
+1.16575 V at typical, slow and fast against 1.17404, 1.18391 and 1.16545 V). The array was then
+redrawn with 65 units a side, as a fourteenth row holding one A and one B unit beside the centre
+gap, and the full run of signoff/golref_dac_core.toml read:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Vref_eq at -40, 27 and 85 C, 65 units
-     - Linear estimate at -40 C
+     - Vref_eq at -40, 27 and 85 C
+     - Common mode's change over two measured cycles
+     - Drift
    * - typical
-     - 1.17440, 1.17707 V, 85 C unsettled
-     - 1.17404 V
+     - 1.17461, 1.17735, 1.17655 V
+     - 0.63, 0.22 and 22.7 mV
+     - no figure, 18.6 ppm/C read with the unsettled 85 C point (design review FC3)
    * - slow
-     - 1.18435, 1.18816 V, ...
-     - 1.18391 V
+     - 1.18454, 1.18822, 1.19448 V
+     - 0.12, 0.29 and 0.84 mV
+     - 66.9 ppm/C
    * - fast
-     - 1.16575, 1.16472 V, ...
-     - 1.16545 V
+     - 1.16598, 1.16512, 1.15920 V
+     - 0.02, 0.63 and 0.10 mV
+     - 46.6 ppm/C
 
-The design takes 65 units a side (6.5 pF), drawn in the array.
+The design takes 65 units a side (6.5 pF). The drift at typical waits for OTA1 to work over the real
+common mode at the hot end, and stays on the pending list with these figures.

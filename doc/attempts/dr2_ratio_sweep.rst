@@ -94,3 +94,6 @@ figure to sweep against. C_REF1 stays at 64 units a side until settled drift run
 three corners. Once they do, ``python3 -m golref.drift LOG 64`` gives the drift for 58 to 70
 units from one run a corner, by rescaling each temperature's Vref_eq with its own sampled dVBE and
 VBE_C, and single runs at the chosen value must confirm it.
+
+On the extracted DAC core the null moved, and the drawn core takes 65 units a side. The runs that
+set it are in doc/attempts/dac_core_layout.rst.

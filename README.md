@@ -2,7 +2,7 @@
 
 golref is a self-calibrating incremental delta-sigma monitor ADC for IHP SG13G2. It converts one differential monitor voltage into a 15-bit code against an equivalent reference near 1.18 V, and it needs no reference buffer and no decoupling capacitor. The bandgap is built into the first integrator. Capacitors precharged to avdd discharge for a fixed time t through diode-connected npn13G2 devices, and their PTAT and CTAT charges are dumped straight into the integrator's virtual ground. A controller calibrates t to 200 ns at start-up with an RC delay generator.
 
-Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24775 for 0.6 V, 0.046% of FS from the code that the reference deck predicts, at 110.6 uW. At the corners' temperature ends five of six points convert within 0.5% of FS, and at slow and 85 C the reference deck has no settled figure to compare with, because OTA1 runs out of tail headroom there. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run.
+Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24775 for 0.6 V, 0.046% of FS from the code that the reference deck predicts, at 110.6 uW. At the corners' temperature ends five of six points convert within 0.5% of FS, and at slow and 85 C the reference deck has no settled figure to compare with, because OTA1 runs out of tail headroom there. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run. The DAC core is drawn by one klayout.db script, passes the kit's DRC and LVS, and every sign-off bench simulates its extracted netlist.
 
 ## Design
 
@@ -20,7 +20,7 @@ The loop is a second-order, 1-bit cascade of integrators with feed-forward. The 
 | Quantity | Value |
 |---|---|
 | Coefficients | a1 = C_IN/C_INT1 = 0.8 pF / 4.0 pF, a2 = C_S2/C_INT2 = 0.5 pF / 1.0 pF, c1 = 2 a2 |
-| Equivalent reference | Vref_eq = (C_REF1 dVBE + C_REF2 VBE_C) / C_IN, C_REF1 = 6.4 pF, C_REF2 = 0.9 pF |
+| Equivalent reference | Vref_eq = (C_REF1 dVBE + C_REF2 VBE_C) / C_IN, C_REF1 = 6.5 pF, C_REF2 = 0.9 pF |
 | Decoded ratio | vin / Vref_eq = sum over k of sum over j < k of (2 b_j - 1), divided by M (M - 1) / 2, M = 256 |
 | Code | 2^14 (1 + vin / Vref_eq), offset binary, 15 bits |
 
@@ -28,7 +28,7 @@ Each block is one SPICE subcircuit in spice/, with the reasons for its sizes bes
 
 | Block | File | Contents |
 |---|---|---|
-| DAC core | golref_dac_core.spice | npn13G2 A 16 of Nx = 1, B 80 of Nx = 3, C 8 of Nx = 1, each its own instance; C_IN, C_REF1 and C_REF2 each one cap_cmim of the unit array's area; precharge, right-plate, emitter, emitter-tie, polarity and C_IN switches |
+| DAC core | golref_dac_core.spice | npn13G2 A 16 of Nx = 1, B 80 of Nx = 3, C 8 of Nx = 1, each its own instance; C_IN (8), C_REF1 (65) and C_REF2 (9) as 0.1 pF cap_cmim units, each its own instance; precharge, right-plate, emitter, emitter-tie, polarity and C_IN switches; drawn in layout/golref_dac_core.py |
 | Input switch | golref_input_switch.spice | constant-Vgs bootstrapped NMOS |
 | OTA1 | golref_ota1.spice | two-stage Miller OTA, PMOS input with bulk on the tail, 2.5 pF Miller capacitors, switched-capacitor common-mode feedback |
 | OTA2 | golref_ota2.spice | two-stage Miller OTA, long-channel NMOS input, switched-capacitor common-mode feedback |
@@ -56,14 +56,42 @@ The controller counts both edges of tick, which toggles at the end of every one-
 
 The integrators are held in reset (clr high) whenever the controller is not converting: in reset, during calibration, and in the 2 reset cycles of each frame.
 
+## Layout
+
+The DAC core is drawn by layout/golref_dac_core.py, one klayout.db script that places the kit's PCells (npn13G2, cmim, nmos, pmos) and draws the wiring as plain shapes. Three parts sit side by side with their top edges aligned, and a routing channel above them joins them and carries the ports to the left edge.
+
+![DAC core layout](doc/golref_dac_core_layout.png)
+
+| Part | Contents |
+|---|---|
+| npn array | A, B and C in 12 rows at a 7.2 um pitch, B in rows of eight Nx = 3 devices, A and C together in rows 3 and 8 in the order ACAACAACAACA, so every group's centroid lies at the array centre; a ring of 44 dummies whose terminals all sit on vss; every device's tie ring contacted to vss |
+| switches | the 29 MOS in one PMOS row over one NMOS row, matched pairs side by side, wide devices in 2 um fingers |
+| capacitor array | 0.1 pF cmim units (w = l = 8.11 um) at an 18 um pitch in 14 rows of 16 inside a ring of dummies; each row is one group on one half and its twin on the other, mirrored about a centre trunk where every net runs on its own lane between grounded stripes under a grounded Metal4 roof; 124 dummies with both plates on vss |
+| channel | one Metal3 track a net, with vss tracks between the sampled left plates and beside the right plates, and Metal4 risers down to the parts |
+
+The 18 um pitch keeps neighbouring plates beyond the 8 um side halo of the extraction, so no two signal nets of the array couple by more than 0.2 fF. The matched nets (lefta and leftb, leftc and leftz, righta and rightb, cinp and cinn) agree within 0.05 fF in every coupling of the array. The layout figures are:
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 491.1 um x 353.3 um, 0.174 mm2 | `make gds` |
+| Devices | 104 npn13G2, 164 cmim units and 29 MOS (77 fingers) that LVS matches; 76 dummy npn13G2 and 124 dummy units dropped | `signoff run signoff/golref_dac_core.toml` |
+| Wiring capacitance | 2550 fF | as above (`golref_dac_core.wiring_fF`) |
+| Largest couplings between signal nets | emitb to leftb 129 fF (inside the B devices), emita to emitc 27 fF, lefta to leftc 22 fF (A and C share rows), leftc to righta 8.0 fF (CC's own plates) | extracted netlist |
+| Capacitance to vss | lefta 263 fF, leftb 379 fF (80 Nx = 3 devices against 16 Nx = 1) | as above |
+| Vref_eq at typical, code 32 | extracted VREF_TYP_EXT, schematic VREF_TYP_SCH | reference deck, `signoff sim signoff/golref.toml reference --corner typical --samples 0` with and without `--schematic` |
+
+`make layout` writes build/layout/golref_dac_core.gds, takes Magic's netlist through layout/magic_extract.toml, and writes the netlist that every bench simulates, build/layout/golref_dac_core.extracted.spice. That netlist is Magic's without the devices whose terminals all sit on one net (golref/extracted.py), which changes nothing electrically and saves 200 devices in every simulation of the core. signoff checks that it matches the schematic and holds at least half of Magic's capacitance. `make layout-picture` writes the committed picture above with the same script.
+
+Both sign-off configurations simulate the extracted core. signoff/golref_dac_core.toml is of kind analog and signs off the drawn core: DRC with the kit's KLayout deck, LVS, extraction, the drift row on the extracted core with the first integrator, and the planted layout fault (tests/faults/dac_polarity_gate_swapped.patch), which LVS must catch. Its drift bench (benches/drift_core.sp) drives the core and the first integrator with the bench's own phases through 1 kohm and t at 200 ns, without the phase generator, delay generator, comparator or search, so that a corner takes minutes. The drift bench of signoff/golref.toml keeps the whole reference path with its searched code.
+
 ## Set-up and tests
 
-The project needs the `signoff` command of this machine (the project's sign-off), ngspice 45 with its XSPICE code models, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT. The first command below installs the apt and Python packages that the project uses into build/venv, runs the unit tests and then `signoff run signoff/golref.toml`. The second runs one conversion at typical: the controller's code search against oscillator transients, the reference deck at the found code and one whole frame, then prints the code, error_pct_fs and power_uw with the CPU time of each step.
+The project needs the `signoff` command of this machine (the project's sign-off), ngspice 45 with its XSPICE code models, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT. The first command below installs the apt and Python packages that the project uses into build/venv, runs the unit tests, draws and extracts the DAC core, and then runs `signoff run` on signoff/golref_dac_core.toml and signoff/golref.toml side by side. The second runs one conversion at typical: the controller's code search against oscillator transients, the reference deck at the found code and one whole frame, then prints the code, error_pct_fs and power_uw with the CPU time of each step.
 
     bash .ci/run
     make convert
 
-`make convert` takes about 3 hours on two cores: the frame runs on one core for nearly all of it, and the reference deck beside it on the other. `make convert CYCLES=20` stops the frame after 20 conversion cycles (about 30 CPU minutes) and prints the ones density and the CPU rate instead of a code. doc/conversion.rst describes the conversion bench and its related runs (`make convergence`, `make calibration`, `make oscillator`), and `make trim` runs the co-simulated trim search.
+`make convert` simulates the schematic of every block in spice/, the DAC core's too, and takes about 3 hours on two cores: the frame runs on one core for nearly all of it, and the reference deck beside it on the other. `make convert CYCLES=20` stops the frame after 20 conversion cycles (about 30 CPU minutes) and prints the ones density and the CPU rate instead of a code. doc/conversion.rst describes the conversion bench and its related runs (`make convergence`, `make calibration`, `make oscillator`), and `make trim` runs the co-simulated trim search.
 
 Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints.
 
