@@ -28,8 +28,7 @@ XVCM avdd vss vcm golref_vcm
 * The run starts in phi2 of an odd cycle, as the converter does at the clk rise.
 * The edges follow the phase generator's order: phi2 ends, p1a and rp rise, phi1 follows, the
 * precharge ends at 20 ns, phi_dc runs 200 ns from 21 ns, rp opens 1 ns before dc falls, and
-* phi2 starts 1.5 ns after phi1 ends. Each phase has 1 ns edges behind 1 kohm, about the output
-* resistance of the phase generator's drivers.
+* phi2 starts 1.5 ns after phi1 ends. Each phase has 1 ns edges behind 1 kohm.
 * t is the width of dc at half swing.
 .param t_dc=200n
 Vp1a p1a_s 0 PULSE(0 {dvdd} 1n 1n 1n 498n 1u)
