@@ -97,7 +97,7 @@ Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and names its run. `signoff sim` runs are `signoff sim signoff/golref.toml BENCH --corner CORNER --samples 0`, and "CI run" is the `bash .ci/run` given under CPU time.
+Every figure below names its run and says whether it comes from the schematic or from the extracted DAC core. Runs of signoff/golref_dac_core.toml and the CI run simulate the extracted core, with every other block as schematic. Hand runs of the conversion command, and every run that names a commit older than the drawn core (e180cd6 and before), simulate the schematic of the DAC core. `signoff sim` runs are `signoff sim signoff/golref.toml BENCH --corner CORNER --samples 0`, and "CI run" is the `bash .ci/run` given under CPU time.
 
 | Figure | Limit | typical | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -115,6 +115,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names i
 | OTA1's lowest tail VDS over the measured cycles (design review FC3) | at least 0.1 V | 0.141 V | 0.168 to 0.175 V | 0.132 V | as above |
 | Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.2011 V | 1.0809 V | 1.3214 V | as above |
 | Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure (85 C point unsettled) | no figure (27 and 85 C unsettled) | 42.3 ppm/C | CI run, drift |
+| Vref_eq drift, box method, drawn core and first integrator, t at 200 ns | at most 75 ppm/C | no figure: the common mode moves 22.7 mV over two cycles at 85 C (18.6 ppm/C read anyway) | 66.9 ppm/C | 46.6 ppm/C | extracted, `signoff run signoff/golref_dac_core.toml` at commit 02807db (doc/attempts/dac_core_layout.rst) |
 | t at trim code 0 | at most 200 ns | 42.45 ns | 51.16 ns | 35.18 ns | trim bench's code-override step, hand runs at commit 216ec46 (doc/attempts/timing_blocks.rst) |
 | t at trim code 63 | at least 200 ns | 349.80 ns | 418.60 ns | 285.60 ns | as above |
 | t at code 32 held, -40 to 85 C | within 2.5% | 2.30% | 2.35% | 2.07% | hand sweep deck of golref_delay, golref_phases and golref_bias, comparator on the bench bias (doc/attempts/timing_blocks.rst) |
