@@ -104,3 +104,57 @@ gap, and the full run of signoff/golref_dac_core.toml read:
 
 The design takes 65 units a side (6.5 pF). The drift at typical waits for OTA1 to work over the real
 common mode at the hot end, and stays on the pending list with these figures.
+
+What the extracted core costs
+-----------------------------
+
+Magic extracts 545 devices from the drawn core: 104 npn13G2, 164 capacitor units and 77 MOS fingers
+that LVS matches, and 76 dummy npn13G2 (each Nx = 3 dummy comes back as three devices) and 124
+dummy units. The project's netlist drops the 200 dummies, so every simulation of the core carries
+the 77 fingers and 280 wiring capacitors on top of the schematic's devices. Each pair below ran side
+by side on one machine at slow (1.08 V, -40 C, code 25), one ngspice thread each, with the other
+cores busy, so the ratio within a pair is the figure to read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Extracted core
+     - Schematic core
+     - Ratio
+   * - reference deck with its search, `signoff sim signoff/golref.toml reference --corner slow
+       --samples 0`, first cut of the array
+     - 11.7 minutes
+     - 9.7 minutes
+     - 1.20
+   * - the same, final array
+     - 12.5 minutes
+     - 10.2 minutes
+     - 1.22
+   * - the same at typical, final array
+     - 12.5 minutes
+     - 10.3 minutes
+     - 1.21
+   * - reference step of the conversion command at code 25, first cut
+     - 324 CPU s
+     - 301 CPU s
+     - 1.08
+   * - the same, final array
+     - 394 CPU s
+     - 318 CPU s
+     - 1.24
+   * - 20 frame cycles (46 simulated us), `python -m golref.conversion --code 25 --cycles 20`,
+       first cut
+     - 2275 CPU s (49.5 s a us)
+     - 2002 CPU s (43.5 s a us)
+     - 1.14
+   * - the same, final array; the last eight minutes of the extracted run shared the machine with
+       a CI run
+     - 2626 CPU s (57.1 s a us)
+     - 2180 CPU s (47.4 s a us)
+     - 1.20
+
+Both frames decided a ones density of 0.750 over the 20 cycles (0.755 expected) and drew 88.1 uW
+(extracted) and 86.9 uW (schematic) from avdd and dvdd. The extracted core costs about 15 to 20% more
+CPU a frame. How that splits between the 48 extra MOS fingers and the wiring capacitors was not
+measured.

@@ -78,7 +78,7 @@ The 18 um pitch keeps neighbouring plates beyond the 8 um side halo of the extra
 | Wiring capacitance | 2550 fF | as above (`golref_dac_core.wiring_fF`) |
 | Largest couplings between signal nets | emitb to leftb 129 fF (inside the B devices), emita to emitc 27 fF, lefta to leftc 22 fF (A and C share rows), leftc to righta 8.0 fF (CC's own plates) | extracted netlist |
 | Capacitance to vss | lefta 263 fF, leftb 379 fF (80 Nx = 3 devices against 16 Nx = 1) | as above |
-| Vref_eq at code 32 (typical) and 25 (slow), searched by the reference deck | typical: extracted 1.1774 V, schematic 1.1776 V; slow: extracted 1.1850 V, schematic 1.1863 V | reference deck, `signoff sim signoff/golref.toml reference --corner typical --samples 0` with and without `--schematic` |
+| Vref_eq at code 32 (typical) and 25 (slow), searched by the reference deck | typical: extracted 1.1774 V, schematic 1.1776 V; slow: extracted 1.1850 V, schematic 1.1863 V | reference deck, `signoff sim signoff/golref.toml reference --corner CORNER --samples 0` with and without `--schematic`, at commit 02807db |
 
 `make layout` writes build/layout/golref_dac_core.gds, takes Magic's netlist through layout/magic_extract.toml, and writes the netlist that every bench simulates, build/layout/golref_dac_core.extracted.spice. That netlist is Magic's without the devices whose terminals all sit on one net (golref/extracted.py), which changes nothing electrically and saves 200 devices in every simulation of the core. signoff checks that it matches the schematic and holds at least half of Magic's capacitance. `make layout-picture` writes the committed picture above with the same script.
 
