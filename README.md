@@ -106,15 +106,15 @@ Every figure below names its run and says whether it comes from the schematic or
 | OTA2 differential phase margin | at least 60 deg | 73.8 | 77.6 | 71.2 | CI run, ota2_loop |
 | OTA2 common-mode phase margin | at least 45 deg | 79.4 | 88.2 | 69.2 | CI run, ota2_loop |
 | OTA1 loaded DC gain | | 78.7 dB | 79.1 dB | 75.6 dB | signoff sim, ota1_loop |
-| Start-up, supply ramp to both output common modes within 10 mV | at most 20 us | 6.45 us | 6.45 us | 5.45 us | CI run, startup |
-| Trim code found by the deck's own search | | 32 | 23 to 28 over 30 mismatch samples | 41 | reference: typical by signoff sim at commit b0f697f, slow the CI run's 30 samples, fast by signoff sim at commit 7e2af73 (before the comparator's bias moved) |
+| Start-up, supply ramp to both output common modes within 10 mV | at most 20 us | 6.45 us | 6.45 us | 5.45 us | CI run, startup, extracted DAC core |
+| Trim code found by the deck's own search | | 32 | 23 to 28 over 30 mismatch samples | 41 | reference, extracted DAC core: typical by signoff sim at commit 02807db, slow the CI run's 30 samples; fast by signoff sim at commit 7e2af73 (schematic, before the comparator's bias moved) |
 | t at that code, conversion mode | | 200.41 ns | 196.0 to 201.1 ns | 198.99 ns | as above |
-| Vref_eq at the searched code | | 1.1725 V | 1.1701 to 1.1896 V, mean 1.1807 V | 1.1574 V | as above |
-| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | 0.0043 (3 sigma 1.29%) | | CI run, reference |
-| Virtual-ground common mode's change between the measured cycles with the bit high | at most 1 mV | 0.07 mV | 0.01 to 0.25 mV | 0.02 mV | as for the trim code |
-| OTA1's lowest tail VDS over the measured cycles (design review FC3) | at least 0.1 V | 0.141 V | 0.168 to 0.175 V | 0.132 V | as above |
-| Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.2011 V | 1.0809 V | 1.3214 V | as above |
-| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure (85 C point unsettled) | no figure (27 and 85 C unsettled) | 42.3 ppm/C | CI run, drift |
+| Vref_eq at the searched code | | 1.1774 V | 1.1721 to 1.1953 V, mean 1.1853 V | 1.1574 V (64 units, schematic) | as above |
+| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | 0.0042 (3 sigma 1.27%) | | CI run, reference, extracted DAC core |
+| Virtual-ground common mode's change between the measured cycles with the bit high | at most 1 mV | 0.20 mV | 0.01 to 0.24 mV | 0.02 mV | as for the trim code |
+| OTA1's lowest tail VDS over the measured cycles (design review FC3) | at least 0.1 V | 0.169 V | 0.186 to 0.192 V | 0.132 V | as above |
+| Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.2008 V | 1.0806 V (code 25, no mismatch) | 1.3214 V | as above; slow by signoff sim at commit 02807db |
+| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure: 85 C unsettled (24.2 mV), 17.1 ppm/C read anyway | no figure: 27 and 85 C unsettled (5.9 and 8.9 mV), 64.1 ppm/C read anyway | 58.4 ppm/C | CI run, drift, whole reference path, extracted DAC core |
 | Vref_eq drift, box method, drawn core and first integrator, t at 200 ns | at most 75 ppm/C | no figure: the common mode moves 22.7 mV over two cycles at 85 C (18.6 ppm/C read anyway) | 66.9 ppm/C | 46.6 ppm/C | extracted, `signoff run signoff/golref_dac_core.toml` at commit 02807db (doc/attempts/dac_core_layout.rst) |
 | t at trim code 0 | at most 200 ns | 42.45 ns | 51.16 ns | 35.18 ns | trim bench's code-override step, hand runs at commit 216ec46 (doc/attempts/timing_blocks.rst) |
 | t at trim code 63 | at least 200 ns | 349.80 ns | 418.60 ns | 285.60 ns | as above |
@@ -140,9 +140,14 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | Bench | In CI | CPU at slow | Run |
 |---|---|---|---|
 | ota1_loop, ota2_loop | yes | 2 to 3 s | signoff sim |
-| reference, one mismatch sample (code search and one measuring pass of 9.45 us) | yes, 30 samples | 6.5 to 9.9 minutes | CI run |
-| drift (code search at each end, three temperatures from each end) | yes | 33 minutes (39 at fast, 33 at typical) | CI run |
-| startup (25 us of the whole converter) | yes | 14.6 minutes | CI run |
+| reference, one mismatch sample (code search and one measuring pass of 9.45 us), extracted DAC core | yes, 30 samples | 11.8 to 13.3 minutes (15.3 to 15.9 for the first five, which shared the machine with the drawn core's run and a frame) | CI run |
+| drift (code search at each end, three temperatures from each end), extracted DAC core | yes | 56.7 minutes (58.0 at fast, 57.5 at typical) | CI run |
+| startup (25 us of the whole converter), extracted DAC core | yes | 21.6 minutes (18.9 at fast, 19.9 at typical) | CI run |
+| golref_dac_core: DRC (one thread), LVS, extraction and the layout fault | yes | 34 s, 7 s, 6 s and 17 s of wall time | CI run |
+| golref_dac_core: drift (drawn core and first integrator, three temperatures) | yes | 8.9 minutes (9.1 at fast, 9.5 at typical) | CI run |
+| make layout (drawing, Magic's extraction, dropping the dummies) | yes | 12 s | `make layout` in the CI run's clone |
+| reference deck with its search, extracted against schematic DAC core | no | 12.5 against 10.2 minutes (12.5 against 10.3 at typical) | signoff sim side by side, doc/attempts/dac_core_layout.rst |
+| 20 frame cycles (46 us), extracted against schematic DAC core | no | 2626 against 2180 CPU s (first cut of the array: 2275 against 2002) | golref.conversion --code 25 --cycles 20 side by side, as above |
 | conversion, frame only | no | 10 389 s at slow and -40 C and 9845 s at slow and 85 C for the whole 282 us frame (about 35 to 37 s a simulated us); 10 324 s at typical | hand runs of golref.conversion (doc/conversion.rst), make convert |
 | conversion, code search (six oscillator transients) | no | 327 s at typical | make convert, commit 13c8a23 |
 | conversion, reference deck at a fixed code | no | 233 s at typical | hand run, commit 7e2af73 |
@@ -150,7 +155,7 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | make calibration (34.5 us) | no | 1645 s at typical | hand run, commit 216ec46 |
 | make convergence (46 us at reltol 1e-4 and 1e-5) | no | 1770 s and 3433 s at typical | hand runs |
 
-One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 59 minutes of wall time and 406 minutes of CPU and ended SIGNOFF OPEN (commit c3cd652, with the machine otherwise idle but for a conversion frame in its first four minutes). Its 30 reference samples took 6.5 to 9.9 minutes each, 264 CPU minutes in all, the drift bench 33, 33 and 39 minutes at slow, typical and fast, and start-up 14.6, 14.2 and 13.3 minutes, which keeps CI just inside the 60-minute aim.
+One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 89 minutes of wall time and 614 minutes of CPU, and both configurations ended SIGNOFF OPEN (commit 2dda880). For its first eight minutes a 20-cycle frame run shared the machine. Both configurations run side by side. The drawn core's configuration took 10 minutes, most of it its three drift runs. The 30 reference samples took 392 CPU minutes, the three whole-path drift runs 172, and start-up 60. Against the CI run of commit c3cd652 (schematic DAC core, 59 minutes) each of these is about 1.5 times slower. Side by side on one machine a reference sample on the extracted core took 1.22 times as long as on the schematic, so the rest of the rise is the fuller load of this run. CI is now 11 minutes inside its 100-minute limit.
 
 ## Documents
 
