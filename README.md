@@ -155,7 +155,7 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | make calibration (34.5 us) | no | 1645 s at typical | hand run, commit 216ec46 |
 | make convergence (46 us at reltol 1e-4 and 1e-5) | no | 1770 s and 3433 s at typical | hand runs |
 
-One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 89 minutes of wall time and 614 minutes of CPU, and both configurations ended SIGNOFF OPEN (commit 2dda880). For its first eight minutes a 20-cycle frame run shared the machine. Both configurations run side by side. The drawn core's configuration took 10 minutes, most of it its three drift runs. The 30 reference samples took 392 CPU minutes, the three whole-path drift runs 172, and start-up 60. Against the CI run of commit c3cd652 (schematic DAC core, 59 minutes) each of these is about 1.5 times slower. Side by side on one machine a reference sample on the extracted core took 1.22 times as long as on the schematic, so the rest of the rise is the fuller load of this run. CI is now 11 minutes inside its 100-minute limit.
+One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 89 minutes of wall time and 614 minutes of CPU, and both configurations ended SIGNOFF OPEN (commit 2dda880). For its first eight minutes a 20-cycle frame run shared the machine. Both configurations run side by side. The drawn core's configuration took 10 minutes, most of it its three drift runs. The 30 reference samples took 392 CPU minutes, the three whole-path drift runs 172, and start-up 60. Against the CI run of commit c3cd652 (schematic DAC core, 59 minutes) each of these is about 1.5 times slower. Side by side on one machine a reference sample on the extracted core took 1.22 times as long as on the schematic, and the rest of the rise was not traced. CI is now 11 minutes inside its 100-minute limit.
 
 ## Documents
 
