@@ -162,5 +162,5 @@ One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 8
 - doc/design_review.rst: the design review table.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/conversion.rst: the conversion bench and its related runs.
-- doc/attempts/: recorded sweeps and attempts (the DAC core layout and its extracted drift, the rebuilt timing blocks, the CPU time of a frame and of the first cut, the conversion search, the C_REF1 sweep, the 64-code sweep of t, the crossed corners).
+- doc/attempts/: recorded sweeps and attempts (the DAC core layout and its extracted drift, the DAC core revision, the rebuilt timing blocks, the CPU time of a frame and of the first cut, the conversion search, the C_REF1 sweep, the 64-code sweep of t, the crossed corners).
 - tests/cases/crossed_corners.toml: the crossed corners, which `make crossed BENCH=NAME` and `make crossed-oscillator` run by hand.
