@@ -15,9 +15,9 @@ XBIAS avdd vss ibias ib_ota1 ib_ota2 ib_delay golref_bias
 XVCM avdd vss vcm golref_vcm
 
 * Measured cycles
-* Cycles 0 to 5 let the common mode settle from the output common mode's first step, which
-* kicks the virtual grounds by about 50 mV through C_INT1. Cycle 6 carries the bit high,
-* cycle 7 the bit low, and cycle 8 the bit high with the known input.
+* Cycles 0 to 5 let the common mode settle. It starts about 50 mV from its preset and closes about
+* half the gap a cycle (schematic core, typical, -40 C). Cycle 6 carries the bit high, cycle 7 the
+* bit low, and cycle 8 the bit high with the known input.
 .param first=6
 .param vin_known=0.5
 .csparam first={first}

@@ -258,7 +258,7 @@ test or run that covers it. A run named as pending is on the list that CI prints
        with the first integrator only, driven by the bench's own phases through 1 kohm with t set at
        200 ns, without the phase generator, delay generator, comparator or search. The models
        configuration keeps the whole reference path with its calibrated code.
-     - ``golref_dac_core`` drift bench at three corners (about 7 minutes of CPU a corner) and the
+     - ``golref_dac_core`` drift bench at three corners (6 to 10 minutes of CPU a corner) and the
        timed CI run in the README.
    * - RB2
      - A 60-minute corner point needs about 2500 Newton iterations a simulated us with 220 MOS, near

@@ -361,7 +361,7 @@ Left plates coupled to the right plates by the array's routing
   the array next to lanes of other nets. leftc coupled 96 fF to righta (6% of C_REF2) and 29 fF to
   rinp, so Vref_eq fell with temperature and the extracted core drifted 124 ppm/C at fast. The array
   now has an 18 um pitch, beyond the extraction's side halo, with straps inside each half row and
-  a shielded centre trunk, and no two signal nets couple by more than 0.2 fF there.
+  a shielded centre trunk, and no two signal nets couple by more than 0.21 fF there.
 
 Drift null moved on the extracted core
   With the array revised, the extracted core still drifted 75.9 ppm/C at fast and 40.1 ppm/C at slow

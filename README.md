@@ -69,7 +69,7 @@ The DAC core is drawn by layout/golref_dac_core.py, one klayout.db script that p
 | capacitor array | 0.1 pF cmim units (w = l = 8.11 um) at an 18 um pitch in 14 rows of 16 inside a ring of dummies; each row is one group on one half and its twin on the other, mirrored about a centre trunk where every net runs on its own lane between grounded stripes under a grounded Metal4 roof; 124 dummies with both plates on vss |
 | channel | one Metal3 track a net, with vss tracks between the sampled left plates and beside the right plates, and Metal4 risers down to the parts |
 
-The 18 um pitch keeps neighbouring plates beyond the 8 um side halo of the extraction, so no two signal nets of the array couple by more than 0.2 fF. The matched nets (lefta and leftb, leftc and leftz, righta and rightb, cinp and cinn) agree within 0.05 fF in every coupling of the array. The layout figures are:
+The 18 um pitch keeps neighbouring plates beyond the 8 um side halo of the extraction, so no two signal nets of the array couple by more than 0.21 fF. The matched nets (lefta and leftb, leftc and leftz, righta and rightb, cinp and cinn) agree within 0.05 fF in every coupling of the array. The layout figures are:
 
 | Figure | Value | Run |
 |---|---|---|
