@@ -107,7 +107,8 @@ Rtemp temperature vss 1meg
 
 .control
 set num_threads=1
-let target = 320
+* count target of the controller, a half period of 201.26 ns
+let target = 318
 let window = 64e-6
 let first_code = -1
 let worst = 0

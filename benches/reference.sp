@@ -108,7 +108,8 @@ Rtemp temperature vss 1meg
 
 .control
 set num_threads=1
-let target = 320
+* count target of the controller, a half period of 201.26 ns
+let target = 318
 let window = 64e-6
 let chosen = trim_code
 let passes = 0
@@ -267,6 +268,7 @@ if chosen >= 0
   let dac_step = (step_low - step_high) / 2
   let input_step = step_input - step_high
   print dac_step input_step
+  print step_high step_low vin_known
   let vg_cm_v = cm2
   print vg_cm_v
   print cm_step_mv

@@ -279,7 +279,7 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - serious
      - Both configurations simulate the project's own extracted netlist, written in the build by
        golref.extracted from Magic's by dropping every device whose terminals all sit on one net:
-       76 dummy npn13G2 and 62 dummy capacitor units. signoff checks that it matches the schematic
+       76 dummy npn13G2 and 124 dummy capacitor units. signoff checks that it matches the schematic
        and holds at least half of Magic's capacitance.
      - tests/test_extracted.py; LVS and extraction of ``golref_dac_core``; the CPU of the extracted
        benches in the README.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from golref import decode, oscillator, replay, spice, waveform
+from golref import blocks, decode, model, oscillator, replay, spice, waveform
 
 VIN = 0.6
 CYCLE = 1e-6
@@ -119,6 +119,11 @@ def search(point, folder, measure=oscillator.run):
 
 def reference(point, code, folder, usage=None):
     """Vref_eq from the reference deck at the given trim code."""
+    return reference_figures(point, code, folder, usage)["vref_v"]
+
+
+def reference_figures(point, code, folder, usage=None):
+    """Every figure that the reference deck prints at the given code (-1: its own search)."""
     text = (spice.ROOT / "benches" / "reference.sp").read_text()
     text, count = re.subn(r"(?im)^\.param\s+trim_code\s*=\s*\S+", f".param trim_code={code}", text)
     if count != 1:
@@ -142,7 +147,7 @@ def reference(point, code, folder, usage=None):
     found = spice.figures(log)
     if "vref_v" not in found:
         raise spice.SimulationError("the reference deck printed no vref_v")
-    return found["vref_v"]
+    return found
 
 
 # Frame
@@ -342,15 +347,16 @@ def main(argv=None):
     # Read Vref_eq and convert side by side, each on its own core
     reference_usage = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        reading = pool.submit(reference, point, code, folder / "reference", reference_usage)
+        reading = pool.submit(reference_figures, point, code, folder / "reference", reference_usage)
         converting = pool.submit(run_frame, point, folder / "frame", code, cycles=args.cycles,
                                  states=args.cycles < FRAME_CYCLES, reuse=True)
         try:
-            vref = reading.result()
+            steps = reading.result()
+            vref = steps["vref_v"]
             print(f"reference: {reference_usage['cpu_s']:.0f} CPU s", flush=True)
             print(f"vref_v = {vref:.6f}", flush=True)
         except spice.SimulationError as error:
-            vref = None
+            vref = steps = None
             print(f"conversion: the reference deck failed ({error}); the frame runs on", flush=True)
         table, cpu = converting.result()
     simulated_us = table["time"][-1] * 1e6
@@ -378,7 +384,16 @@ def main(argv=None):
         print(f"code = {measured}")
         print(f"expected_code = {decode.expected_code(VIN, vref):.1f}")
         print(f"code_error_signed_pct_fs = {error:.4f}")
-        print(f"error_pct_fs = {abs(error):.4f}")
+        print(f"error_pct_fs = {abs(error):.4f}", flush=True)
+
+        # Convert the same input on the model, with this corner's block runs
+        try:
+            terms = blocks.measure(point, folder / "blocks")
+            modelled = model.convert(folder / "model", model.loop_parameters(steps, terms), VIN, code)
+            print(f"model_code = {modelled}")
+            print(f"model_delta_pct_fs = {100.0 * abs(modelled - measured) / decode.HALF_SCALE:.4f}")
+        except (spice.SimulationError, model.ModelError, KeyError) as problem:
+            failed.append(f"the model gave no code: {problem}")
     for problem in failed:
         print(f"conversion failed: {problem}", file=sys.stderr)
     return 1 if failed else 0

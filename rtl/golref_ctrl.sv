@@ -19,9 +19,10 @@ module golref_ctrl #(
 );
 
     // Set the window counts, two one-shot ends per oscillator period
-    // The window is 64 cycles in the product. A shorter one scales the target (t = 200 ns) and the
-    // plausible range (t from 25 ns to 500 ns) with it.
-    localparam logic [11:0] TARGET = 12'(5 * WINDOW_CYCLES);
+    // The window is 64 cycles in the product. A shorter one scales the target and the plausible
+    // range (t from 25 ns to 500 ns) with it. The target is 318 counts, a half period of 201.26 ns,
+    // because the half period runs 0.6 to 1.3 ns longer than the phi_dc pulse that sets t = 200 ns.
+    localparam logic [11:0] TARGET = 12'((318 * WINDOW_CYCLES + 32) / 64);
     localparam logic [11:0] COUNT_MIN = 12'(2 * WINDOW_CYCLES);
     localparam logic [11:0] COUNT_MAX = 12'(40 * WINDOW_CYCLES - 1);
 

@@ -19,9 +19,15 @@ def search(tmp_path, table, *plusargs):
 
 
 def test_retry_clears_cal_error(tmp_path):
-    print("oscillator stalled through the first window: the retry must end without cal_error")
-    text = search(tmp_path, TABLE, "+stall_ns=100000")
+    print("oscillator stalled through the first window only: the retry must end without cal_error")
+    text = search(tmp_path, TABLE, "+stall_ns=80000")
     assert conversion.parse_search(text) == ("done", 32)
+
+
+def test_stall_into_the_retry_holds_with_cal_error(tmp_path):
+    print("oscillator stalled into the retry's first window: its short count must end in cal_error")
+    text = search(tmp_path, TABLE, "+stall_ns=100000")
+    assert text.split()[0] == "timeout" and text.split()[2] == "1"
 
 
 def test_stalled_oscillator_holds_with_cal_error(tmp_path):

@@ -13,15 +13,15 @@ def linear(base, step):
 
 
 def test_search_keeps_the_nearer_upper_code(tmp_path):
-    print("search against t = 40 + 5.2 code: 31 is nearer 200 ns than 30")
+    print("search against t = 40 + 5.2 code: 31 is nearer the 201.26 ns target than 30")
     code, t_ns, visited = conversion.search({}, tmp_path, linear(40.0, 5.2))
     assert code == 31 and t_ns == pytest.approx(201.2)
     assert visited == [32, 16, 24, 28, 30, 31]
 
 
 def test_search_keeps_the_nearer_lower_code(tmp_path):
-    print("search against t = 42.5 + 5.2 code: 30 is nearer 200 ns than 31")
-    code, _, visited = conversion.search({}, tmp_path, linear(42.5, 5.2))
+    print("search against t = 44 + 5.2 code: 30 is nearer the 201.26 ns target than 31")
+    code, _, visited = conversion.search({}, tmp_path, linear(44.0, 5.2))
     assert code == 30 and visited[0] == 32 and len(visited) == len(set(visited))
 
 
