@@ -8,7 +8,7 @@ CODE ?= 32
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gds layout layout-picture unit signoff test convert convert-code convergence calibration oscillator trim crossed crossed-oscillator clean
+.PHONY: all rtl gds layout layout-picture unit signoff test convert convert-code convergence calibration oscillator trim trim-model sndr logic flow plots crossed crossed-oscillator clean
 
 all: rtl layout
 
@@ -71,6 +71,26 @@ oscillator:
 
 trim: rtl
 	SIGNOFF_DIR=build/trim $(PYTHON) -m golref.trim
+
+# the model's trim search and SNDR at typical, with their block runs
+trim-model: rtl
+	SIGNOFF_DIR=build/trim_model $(PYTHON) -m golref.trim_model
+
+sndr: rtl
+	SIGNOFF_DIR=build/sndr $(PYTHON) -m golref.sndr
+
+# the controller's testbench around the model, and its reset test
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) -m golref.logic bench
+	SIGNOFF_DIR=build/logic_reset $(PYTHON) -m golref.logic reset
+
+# the controller routed by the stock flow, timed at the slow and fast corners
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) -m golref.flow
+
+# datasheet plots from the last signoff run of signoff/golref.toml
+plots:
+	$(PYTHON) tools/plots.py build/signoff/golref --out doc
 
 # BENCH at each crossed corner of tests/cases/crossed_corners.toml, not a sign-off
 CROSSED := slow_hot fast_cold fast_hot_low slow_cold_high slow_passives_bcs fast_passives_wcs

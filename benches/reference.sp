@@ -268,7 +268,7 @@ if chosen >= 0
   let dac_step = (step_low - step_high) / 2
   let input_step = step_input - step_high
   print dac_step input_step
-  print step_high step_low vin_known
+  echo "vin_known = $&vin_known"
   let vg_cm_v = cm2
   print vg_cm_v
   print cm_step_mv

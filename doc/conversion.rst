@@ -57,9 +57,15 @@ through the quiet end of phi2 and the first step at a later clk rise failed down
      - the largest drop of frame below dvdd from 50 ns after frame rises to the end of the run
    * - cpu_s_per_us
      - CPU seconds of the frame's ngspice run divided by the simulated time
+   * - model_code, model_delta_pct_fs
+     - the real-number model's code for the same input with the same code loaded, and its
+       distance from the transistors' code in percent of FS; the model takes its reference step
+       and input gain from this run's reference deck and its gains, offset and noise terms from
+       block runs made by the command at the same corner (golref/blocks.py), and converts without
+       noise, as the transistor frame does
 
 The command fails when quiet_dvdd_ua is above 1 uA or frame_drop_mv above 10 mV, because either
-means that a load or a driver fights on dvdd.
+means that a load or a driver fights on dvdd, and when the model gives no code.
 
 ``--cycles N`` stops the frame after N conversion cycles. It prints the CPU rate and the ones
 density but no code. ``--code K`` skips the search and loads code K.

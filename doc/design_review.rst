@@ -68,20 +68,26 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - serious
      - The controller raises cal_error for a window count out of range and for a final code that does
        not bracket the target, retries once and holds; the oscillator starts with a pulse.
-     - Logic bench cases (pending); oscillator start on transistors at slow and fast (trim bench).
+     - logic_bench: stalled oscillator, unbracketed code and a retry that succeeds
+       (benches/logic_bench.sv); oscillator start on transistors at slow and fast (trim bench,
+       pending).
    * - DR8
      - trim_load could be overwritten by the search, a code could change within a frame, and phi_dc
        could run into phi2.
      - minor
      - trim_load is sampled once after reset, the code changes only in reset cycles, t(0) is about
        40 ns and phi_dc is forced to end with phi1.
-     - Logic bench sequences (pending); code 63 at slow in the trim bench.
+     - logic_bench: trim_load with a host that clears after rst_n rises, the code changing only
+       in reset cycles, and the frame of 2 plus 256 cycles; code 63 at slow in the trim bench
+       (pending).
    * - DR9
      - The noise budget undercounted kT/C and left out OTA1's gain of ten; SNDR 77.8 dB.
      - serious
      - Each capacitor and phase is counted, OTA1's noise has its gain of C_vg/C_IN, and Cc is at least
        2.5 pF.
-     - sndr row with each noise term, and a noiseless model run (pending: model).
+     - sndr bench with each noise term from ``.noise`` and a noiseless run (sqnr_db). OTA1's
+       term came out 1.6 times the budget's, and the model misses 78 dB at typical and fast
+       (doc/attempts/sndr_noise.rst): open, on the pending list.
    * - DR10
      - Conversion points and faults on the conversion did not fit the CI time.
      - serious
@@ -287,5 +293,11 @@ test or run that covers it. A run named as pending is on the list that CI prints
      - The search sets half the oscillator period, which runs 0.80 ns (typical) to 1.23 ns (slow)
        longer than t, so a slow die can land 5.14 ns from 200 ns.
      - moderate
-     - Open. The gap is not yet cancelled in the target count or the comparator.
-     - ``trim_search`` and ``trim_model``, pending.
+     - The target count is 318 in a 64-cycle window, a half period of 201.26 ns, in the
+       controller and in the search of the reference and drift decks. The budget's line for the gap
+       becomes the gap's distance from 1.26 ns. Read between the simulated codes near t = 200 ns,
+       the gap is 0.86 ns at typical, about 1.2 ns at slow and about 0.7 ns at fast, so the sum is
+       3.0 + 0.63 + 0.5 + 0.06 = 4.2 ns at slow and about 2.0 + 0.63 + 0.5 + 0.56 = 3.7 ns at
+       fast.
+     - ``trim_model`` at every corner, which judges the width of phi_dc simulated at the kept code;
+       ``trim_search`` pending.

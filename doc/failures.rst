@@ -372,3 +372,38 @@ Extracted netlist written from itself
   netlist instead of Magic's, so the build dropped no dummies and kept a stale layout's
   capacitance. Magic's netlist now comes from layout/magic_extract.toml, which names no netlist of
   the project's.
+
+Model and its benches
+---------------------
+
+t table off by up to 6.9 ns at code 63
+  The model's first t table added the steps of the single bits to code 0. At code 63 the sum
+  overshot the simulated t by 5.5 ns at typical, 6.9 ns at slow and 5.6 ns at fast, because the
+  comparator that ends a one-shot responds faster on the steep ramps of the low codes, and every
+  single-bit step counts that delay change again. The search still runs on the table, and the
+  width of phi_dc at the kept code is now simulated in its own conversion-mode cycle (1.67 ns
+  from the table at code 41, fast).
+
+Model offset of 7 mV from the reference deck's single steps
+  The reference deck's steps with the bit high and low, taken from u1 = 0 in successive cycles,
+  differed by 2.9 mV of u1 at typical, which the model would have integrated as an input offset
+  of 7 mV. The whole transistor frame shows no such offset, so the step pair carries the previous
+  cycle's history. The model takes the DAC step of either sign from the deck's half difference,
+  which is Vref_eq itself.
+
+SNDR below 78 dB
+  OTA1's noise reaches the input through C_vg / C_IN = 10.5 and came out at 548 uV a cycle at
+  typical, 1.6 times the budget. With the 15-bit rounding and the loop's residual (SQNR 82.6 dB)
+  the model gives 77.9 dB at typical and 77.2 dB at fast. Not fixed: three attempts on OTA1 are in
+  doc/attempts/sndr_noise.rst, and the noise goes with OTA1's rebuild for its tail headroom.
+
+Count target
+------------
+
+A stall into the retry's first window
+  With the target at 318 counts, an oscillator stalled for 100 us after reset also covers the
+  first 14 us of the retry's first window. That window's short count drops bit 5, the search ends
+  at codes 31 and 32, both above the target, and the bracket check raises cal_error a second
+  time, so the controller holds. This is the designed response to a window that the oscillator
+  did not fill. The unit test now stalls for 80 us, through the first window only, for the retry
+  that succeeds, and a second test keeps the 100 us stall and expects cal_error.

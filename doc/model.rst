@@ -18,7 +18,7 @@ step:
 
    b_k = \left[ \tfrac{1}{2}(u_{1,k} + u_{2,k}) > V_{os} \right]
 
-   u_{1,k+1} = p_1 u_{1,k} + g_{in} (v_{in} + n_{in}) + (b_k\ ?\ s_{high} : s_{low})
+   u_{1,k+1} = p_1 u_{1,k} + g_{in} (v_{in} + n_{in}) - (2 b_k - 1)\, s_{dac}
 
    u_{2,k+1} = p_2 u_{2,k} + g_2 (u_{1,k} + n_{u1})
 
@@ -31,11 +31,11 @@ frame are decoded by second-order counting (golref/decode.py).
    * - Term
      - Meaning
      - Source
-   * - :math:`g_{in}`, :math:`s_{high}`, :math:`s_{low}`
-     - u1's step for 1 V of input, and its step with the bit high and low from u1 = 0; the CB
-       reference is these charges, and Vref_eq = (s_low - s_high) / (2 g_in)
+   * - :math:`g_{in}`, :math:`s_{dac}`
+     - u1's step for 1 V of input, and the step of the CB reference's charges, so that
+       Vref_eq = s_dac / g_in
      - the reference deck (benches/reference.sp) at the corner's code, which prints
-       ``input_step``, ``step_high`` and ``step_low``
+       ``input_step`` for ``vin_known`` and ``dac_step``
    * - :math:`p_1`
      - leak of INT1, 1 / (1 + (C_vg / C_INT1) / (A1 + 1)), C_vg / C_INT1 = 8.4 pF / 4.0 pF
      - OTA1's loaded DC gain A1 from its block run
@@ -84,8 +84,8 @@ Benches
      - Prints
    * - trim_model
      - ``python3 -m golref.trim_model``
-     - ``t_error_ns`` at the kept code, the half period and the gap there, and the superposition
-       residuals at code 63
+     - ``t_error_ns`` from the width of phi_dc simulated at the kept code, the table's half
+       period and t there, and the superposition residuals at code 63
    * - sndr
      - ``python3 -m golref.sndr``
      - ``sndr_db`` for 1024 successive conversions of a 0.6 V peak 500 Hz sine with noise,

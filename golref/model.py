@@ -26,15 +26,21 @@ class ModelError(RuntimeError):
 
 
 def loop_parameters(reference, blocks, noise=False, seed=1):
-    """Model parameters from the reference deck's steps and the block runs."""
+    """Model parameters from the reference deck's steps and the block runs.
+
+    The reference charges are the deck's DAC step of either sign, so Vref_eq is exactly the
+    deck's. The deck's single steps with the bit high and low differ by a few mV, but that
+    difference comes from the cycle before and does not reach a converted code.
+    """
     try:
         input_gain = reference["input_step"] / reference["vin_known"]
+        dac_step = reference["dac_step"]
         noise_input = np.sqrt(blocks["noise_cin_v"] ** 2 + blocks["noise_dac_v"] ** 2
                               + blocks["noise_ota1_v"] ** 2)
         parameters = {
             "input_gain": input_gain,
-            "step_high_v": reference["step_high"],
-            "step_low_v": reference["step_low"],
+            "step_high_v": -dac_step,
+            "step_low_v": dac_step,
             "ota1_gain_db": blocks["ota1_gain_db"],
             "ota2_gain_db": blocks["ota2_gain_db"],
             "cvg_over_cint1": CVG_OVER_CINT1,
@@ -47,7 +53,7 @@ def loop_parameters(reference, blocks, noise=False, seed=1):
         }
     except KeyError as missing:
         raise ModelError(f"no {missing.args[0]} for the model") from None
-    if input_gain <= 0 or not reference["step_high"] < 0 < reference["step_low"]:
+    if input_gain <= 0 or dac_step <= 0:
         raise ModelError("the reference steps do not give negative feedback")
     return parameters
 

@@ -12,6 +12,9 @@ AMPLITUDE_V = 0.6
 FREQUENCY_HZ = 500.0
 CONVERSIONS = 1024
 SEED = 7
+# The reference deck runs at the middle code without its search. The SNDR sees Vref_eq only as
+# the scale of the 0.6 V input, and a code step moves Vref_eq by about 0.06%.
+CODE = 32
 SAMPLE_RATE_HZ = 1e6 / 258
 # Signal bins either side of the peak: the Blackman-Harris window's main lobe is four bins wide.
 SIGNAL_BINS = 5
@@ -61,9 +64,9 @@ def main():
     folder = Path(point["dir"])
     print(f"sndr at {point['name']}: {point['vdd']} V, {point['temp']} C", flush=True)
     try:
-        print("sndr: reference deck with its own code search", flush=True)
-        reference = conversion.reference_figures(point, -1, folder / "reference")
-        code = int(reference["trim_code"])
+        print(f"sndr: reference deck at code {CODE}", flush=True)
+        reference = conversion.reference_figures(point, CODE, folder / "reference")
+        code = CODE
         print(f"sndr: code {code}, Vref_eq {reference['vref_v']:.5f} V", flush=True)
         print("sndr: block runs", flush=True)
         terms = blocks.measure(point, folder / "blocks")

@@ -74,10 +74,9 @@ def main():
         return 1
 
     print(f"trim_code = {code}")
-    print(f"half_period_ns = {half_table[code]:.3f}")
+    print(f"table_half_period_ns = {half_table[code]:.3f}")
     print(f"table_t_ns = {width_table[code]:.3f}")
     print(f"t_ns = {t_ns:.3f}")
-    print(f"gap_ns = {half_table[code] - width_table[code]:.3f}")
     print(f"t_error_ns = {abs(t_ns - TARGET_NS):.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

@@ -49,14 +49,16 @@ def test_vref_from_steps():
 
 
 def test_loop_parameters_refuse_positive_feedback():
-    reference = {"input_step": 0.1, "vin_known": 0.5, "step_high": 0.05, "step_low": -0.05}
+    reference = {"input_step": 0.1, "vin_known": 0.5, "dac_step": -0.05}
     terms = {"noise_cin_v": 1e-5, "noise_dac_v": 1e-5, "noise_ota1_v": 1e-5, "noise_int2_v": 1e-5,
              "ota1_gain_db": 80, "ota2_gain_db": 60, "comparator_offset_mv": 0.1}
     with pytest.raises(model.ModelError):
         model.loop_parameters(reference, terms)
-    reference.update(step_high=-0.05, step_low=0.05)
+    reference.update(dac_step=0.05)
     parameters = model.loop_parameters(reference, terms)
     assert parameters["input_gain"] == pytest.approx(0.2)
+    assert model.vref_v(parameters) == pytest.approx(0.25)
+    assert parameters["step_high_v"] == pytest.approx(-0.05)
     assert parameters["noise_input_v"] == pytest.approx(np.sqrt(3) * 1e-5)
     assert parameters["comparator_offset_v"] == pytest.approx(1e-4)
     with pytest.raises(model.ModelError):

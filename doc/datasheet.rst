@@ -1,0 +1,131 @@
+golref datasheet
+================
+
+golref is a self-calibrating incremental delta-sigma ADC for monitor voltages on IHP SG13G2. It
+converts one differential input into a 15-bit offset-binary code against an equivalent reference
+near 1.18 V, and it needs neither a reference buffer nor a decoupling capacitor, because its
+bandgap is built into the first integrator. Every cycle, capacitors precharged to avdd discharge
+for a time t of 200 ns through diode-connected npn13G2 devices, and their PTAT and CTAT charges
+are dumped straight into the first integrator's virtual ground. A controller calibrates t at
+start-up by running the RC delay generator as an oscillator.
+
+The loop is a second-order, 1-bit cascade of integrators with feed-forward. One conversion resets
+both integrators, runs 256 cycles at 1 MHz and is decoded by second-order counting:
+
+.. math::
+
+   \mathrm{code} = 2^{14}\left(1 + \frac{v_{in}}{V_{ref,eq}}\right),\qquad
+   \frac{v_{in}}{V_{ref,eq}} = \frac{\sum_{k}\sum_{j<k} (2 b_j - 1)}{M(M-1)/2},\ M = 256
+
+Full scale (FS) is Vref_eq, which is 2^14 codes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - avdd, dvdd, vss
+     - supply
+     - analog and logic supplies, 1.08 to 1.32 V, with a common ground
+   * - vinp, vinn
+     - input
+     - differential input, common mode avdd/2 within 0.1 V
+   * - ibias
+     - input
+     - 1 uA into a diode-connected NMOS
+   * - clk
+     - input
+     - 1 MHz reference clock
+   * - rst_n
+     - input
+     - reset, low active; its release is synchronised to clk and starts calibration
+   * - trim_load, trim_in[5:0]
+     - input
+     - sampled at the third clk rise after rst_n rises and stable from before rst_n rises until
+       cal_done; trim_load loads trim_in and skips the search
+   * - bit
+     - output
+     - comparator decision, valid from 18 to 30 ns after clk rise until the next decision
+   * - frame
+     - output
+     - high during the 256 conversion cycles of each frame
+   * - cal_done, cal_error
+     - output
+     - end of calibration; failed calibration after one retry
+   * - trim[5:0]
+     - output
+     - trim code in use
+
+Operation
+---------
+
+The default conditions are avdd = dvdd = 1.2 V, 27 C, clk at 1 MHz and ibias at 1 uA. The
+specification's corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives and
+npn13G2 at their worst case) and fast (ff, 1.32 V, 85 C, best case).
+
+After rst_n rises, the controller runs the delay generator as an oscillator whose half period is
+one one-shot, and counts both edges of its output over 64 clk cycles for each step. Six
+successive-approximation steps and a seventh window that keeps the nearer of codes k and k + 1
+set the 6-bit trim code. A count of 318 in a window keeps a bit. This is a half period of
+201.26 ns, because the half period runs 0.6 to 2.5 ns longer than the phi_dc pulse that sets t,
+so t lands near 200 ns. A count outside the plausible range (t from 25 to 500 ns), or a final
+code that does not bracket the target, raises cal_error. The controller retries once and then
+holds with the oscillator off. The first frame starts 518 us after rst_n rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+   * - Frame
+     - 2 reset cycles and 256 conversion cycles, 258 us (3.876 kS/s)
+   * - Calibration
+     - 7 windows of 73 clk cycles, first frame 518 us after rst_n rises
+   * - Trim code change
+     - only in the reset cycles of a frame
+   * - t against code
+     - about 43 ns at code 0 and 5 ns a code at typical; the search keeps code 32 at typical,
+       25 at slow and about 41 at fast
+
+The integrators are held in reset whenever the controller is not converting: in reset, during
+calibration and in the 2 reset cycles of each frame.
+
+Results
+-------
+
+Every figure names its run and its view: the real-number model (with parameters from block runs
+of the same corner), the schematic, or the extracted DAC core with the other blocks as
+schematic. "CI run" is the timed ``bash .ci/run`` recorded in the README. The noise of a clocked
+circuit is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+
+.. include:: datasheet_results.rst
+
+Plots
+-----
+
+The plots are made by ``make plots`` (tools/plots.py) from the run folders of the CI run, and
+the layout by ``make layout-picture``.
+
+.. image:: golref_vref_temperature.png
+
+Vref_eq against temperature at the three process corners, with the code calibrated at -40 C and
+held (whole reference path, extracted DAC core, drift bench).
+
+.. image:: golref_t_code.png
+
+t, the width of phi_dc, against trim code at the three corners (delay generator, phase generator
+and bias on the schematic; dots are simulated, the lines add the bits).
+
+.. image:: golref_spectrum.png
+
+Output spectrum of the model for a 0.6 V peak 500 Hz sine at typical, 1024 conversions, with the
+noise terms estimated from ``.noise``.
+
+.. image:: golref_dac_core_layout.png
+
+The DAC core as drawn by layout/golref_dac_core.py: the npn array, the switches and the
+capacitor array under one routing channel, 491 um x 353 um.

@@ -84,6 +84,23 @@ The 18 um pitch keeps neighbouring plates beyond the 8 um side halo of the extra
 
 Both sign-off configurations simulate the extracted core. signoff/golref_dac_core.toml is of kind analog and signs off the drawn core: DRC with the kit's KLayout deck, LVS, extraction, the drift row on the extracted core with the first integrator, and the planted layout fault (tests/faults/dac_polarity_gate_swapped.patch), which LVS must catch. Its drift bench (benches/drift_core.sp) drives the core and the first integrator with the bench's own phases through 1 kohm and t at 200 ns, without the phase generator, delay generator, comparator or search, so that a corner takes minutes. The drift bench of signoff/golref.toml keeps the whole reference path with its searched code.
 
+## Model and logic
+
+rtl/golref_model.sv is a real-number model of the converter that runs in Icarus with the controller RTL itself. It steps both integrators once a cycle with their finite-gain leaks, takes the CB reference as the reference deck's charges, decides on the comparator's sum with its offset, adds seeded noise terms, and runs the delay generator as an oscillator from a table of half periods. Every parameter comes from short transistor runs that the bench using the model makes at the same corner: the reference deck (input gain and reference step), the loop decks (OTA gains), a clocked comparator transient (offset), `.noise` runs of each sampled capacitor and of OTA1 (golref/blocks.py), and a sweep of the delay generator at code 0, each single bit and code 63. doc/model.rst gives the equations.
+
+| Bench | Command | Prints |
+|---|---|---|
+| trim_model | `python3 -m golref.trim_model` | the model's search on the corner's t table, and t_error_ns from the width of phi_dc at the kept code |
+| sndr | `python3 -m golref.sndr` | sndr_db for 1024 successive conversions of a 0.6 V peak 500 Hz sine with noise, sqnr_db without noise, and each noise term (estimates from `.noise`) |
+| conversion | `make convert` | model_delta_pct_fs beside the transistor code, with the model's parameters from the same run |
+| logic_bench | `python3 -m golref.logic bench` | failures of the controller's self-checking testbench around the model (benches/logic_bench.sv) |
+| logic_reset | `python3 -m golref.logic reset` | outputs that are unknown after reset in Icarus (benches/logic_reset_tb.sv) |
+| logic_flow | `python3 -m golref.flow` | routing violations, and the worst setup and hold slack at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5% derate, after the stock OpenROAD flow (flow/) |
+
+The logic bench checks calibration against each corner's t table, a stalled oscillator, a final code that does not bracket the target, a retry that succeeds, trim_load with a host that clears trim_in after rst_n rises, a one-shot end at a window edge read both ways, a code that changes only in reset cycles, and the frame of 2 plus 256 cycles. The lockstep co-simulated search (`make trim`) stays a make target, and this bench covers the counter at a window edge. The flow treats tick as its own 80 ns clock, asynchronous to clk.
+
+Four planted faults come with the parts they test, each a patch in tests/faults/ that signoff applies to a copy: OTA1's Miller capacitors a decade small (ota1_stability), one bit segment of one-shot b drawn a decade short (trim_model), the count window one clk cycle short (logic_bench), and one polarity gate of the DAC core drawn on the wrong phase (LVS of the drawn core).
+
 ## Set-up and tests
 
 The project needs the `signoff` command of this machine (the project's sign-off), ngspice 45 with its XSPICE code models, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT. The first command below installs the apt and Python packages that the project uses into build/venv, runs the unit tests, draws and extracts the DAC core, and then runs `signoff run` on signoff/golref_dac_core.toml and signoff/golref.toml side by side. The second runs one conversion at typical: the controller's code search against oscillator transients, the reference deck at the found code and one whole frame, then prints the code, error_pct_fs and power_uw with the CPU time of each step.
