@@ -102,7 +102,119 @@ of the same corner), the schematic, or the extracted DAC core with the other blo
 schematic. "CI run" is the timed ``bash .ci/run`` recorded in the README. The noise of a clocked
 circuit is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
 
-.. include:: datasheet_results.rst
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 12 12 12 24
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Run and view
+   * - Code error for 0.6 V, calibrated code loaded
+     - 0.2% of FS at typical, 0.5% at every corner
+     - 0.046%
+     - 0.492% (-40 C)
+     - 0.012% (-40 C)
+     - hand runs of ``make convert`` (doc/conversion.rst), schematic, before the DAC core was drawn;
+       not in CI
+   * - Supply power during conversions
+     - 150 uW at typical
+     - 110.6 uW
+     -
+     -
+     - the same hand run at typical, schematic
+   * - Model's code against the transistors' for 0.6 V
+     - 0.1% of FS at typical
+     - see the README
+     -
+     -
+     - hand runs, schematic and model
+   * - Vref_eq at the searched code
+     -
+     - 1.1774 V
+     - 1.1852 V (mean of 30 samples)
+     - 1.1659 V (code 42, -40 C)
+     - reference and drift decks, extracted DAC core, CI run
+   * - Vref_eq drift, box method, code calibrated at one end and held
+     - 75 ppm/C
+     - 17.1 ppm/C, common mode unsettled at 85 C
+     - 64.1 ppm/C, common mode unsettled at 27 and 85 C
+     - 59.5 ppm/C
+     - drift deck, whole reference path, extracted DAC core, CI run
+   * - Vref_eq drift of the drawn core with the first integrator, t at 200 ns
+     - 75 ppm/C
+     - 18.6 ppm/C, common mode unsettled at 85 C
+     - 66.9 ppm/C
+     - 46.6 ppm/C
+     - drawn-core configuration, extracted DAC core, CI run
+   * - Vref_eq spread, sigma/mean, 30 mismatch samples
+     - 0.005 (3 sigma 1.5%)
+     -
+     - 0.0042
+     -
+     - reference deck, extracted DAC core, CI run
+   * - Calibrated t, distance from 200 ns
+     - 5 ns
+     - 0.49 ns (code 32)
+     - 1.32 ns (code 25)
+     - 0.77 ns (code 41)
+     - model search on the t table, width of phi_dc simulated at the kept code (schematic), CI run
+   * - t at codes 0 and 63
+     - 200 ns inside the range
+     - 42.45 and 349.80 ns
+     - 51.16 and 418.60 ns
+     - 35.18 and 285.60 ns
+     - hand runs of the trim bench's override step, schematic
+   * - SNDR, 0.6 V peak 500 Hz sine, 1024 conversions
+     - 78 dB (82 dB stretch)
+     - 77.86 dB
+     - 78.65 dB
+     - 77.21 dB
+     - model with noise terms estimated from ``.noise``, CI run
+   * - SQNR, the same without noise
+     -
+     - 82.62 dB
+     - 82.48 dB
+     - 82.55 dB
+     - model, CI run
+   * - OTA1 and OTA2 differential phase margin
+     - 60 deg
+     - 74.0, 73.8 deg
+     - 82.1, 77.6 deg
+     - 66.2, 71.2 deg
+     - loop decks, schematic, CI run
+   * - OTA1 and OTA2 common-mode phase margin
+     - 45 deg
+     - 84.4, 79.4 deg
+     - 80.3, 88.2 deg
+     - 83.7, 69.2 deg
+     - loop decks, schematic, CI run
+   * - Start-up to both output common modes within 10 mV
+     - 20 us
+     - 6.45 us
+     - 6.45 us
+     - 5.45 us
+     - whole converter from the supply ramp, extracted DAC core, CI run
+   * - Controller testbench failures, unknown outputs after reset
+     - none
+     - 0, 0
+     -
+     -
+     - Icarus, CI run
+   * - Controller flow: routing violations, worst setup and hold slack with a 5% derate
+     - none, 0 ns
+     - 0, 76.70 ns, 0.117 ns
+     -
+     -
+     - stock OpenROAD flow, kit slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cells, CI run
+
+The SNDR row is not met at typical and fast. OTA1's noise dominates (548 uV a cycle referred to
+the input at typical, against 234 uV from the reference charges and 99 uV from C_IN), and
+doc/attempts/sndr_noise.rst records three attempts on OTA1. The drift rows have no settled
+figure at typical and slow, because OTA1 runs out of tail headroom as the virtual-ground common
+mode rises with temperature. signoff/pending lists every row not yet met, with its reason.
 
 Plots
 -----

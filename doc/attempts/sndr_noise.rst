@@ -90,3 +90,11 @@ to be rebuilt for its tail headroom over the real virtual-ground common mode (de
 and that rebuild must take the noise budget with it: a larger Miller capacitor with the first
 stage scaled to keep the bandwidth, and an output stage whose noise reaches the virtual ground
 less. The sndr row stays on the pending list at the corners where CI measures it below 78 dB.
+
+Sign-off figures
+----------------
+
+In the CI run of commit 13d9d66 the sndr bench, with the reference deck at code 32 on the
+extracted DAC core and its own block runs, printed 77.86 dB at typical, 78.65 dB at slow and
+77.21 dB at fast (SQNR 82.62, 82.48 and 82.55 dB), with the noise terms of the table above to
+within 5% (C_IN's term on the extracted core is 98.9, 83.3 and 113.4 uV).

@@ -2,7 +2,7 @@
 
 golref is a self-calibrating incremental delta-sigma monitor ADC for IHP SG13G2. It converts one differential monitor voltage into a 15-bit code against an equivalent reference near 1.18 V, and it needs no reference buffer and no decoupling capacitor. The bandgap is built into the first integrator. Capacitors precharged to avdd discharge for a fixed time t through diode-connected npn13G2 devices, and their PTAT and CTAT charges are dumped straight into the integrator's virtual ground. A controller calibrates t to 200 ns at start-up with an RC delay generator.
 
-Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24775 for 0.6 V, 0.046% of FS from the code that the reference deck predicts, at 110.6 uW. At the corners' temperature ends five of six points convert within 0.5% of FS, and at slow and 85 C the reference deck has no settled figure to compare with, because OTA1 runs out of tail headroom there. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run. The DAC core is drawn by one klayout.db script, passes the kit's DRC and LVS, and every sign-off bench simulates its extracted netlist.
+Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24775 for 0.6 V, 0.046% of FS from the code that the reference deck predicts, at 110.6 uW. At the corners' temperature ends five of six points convert within 0.5% of FS, and at slow and 85 C the reference deck has no settled figure to compare with, because OTA1 runs out of tail headroom there. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run. The DAC core is drawn by one klayout.db script, passes the kit's DRC and LVS, and every sign-off bench simulates its extracted netlist. A real-number SystemVerilog model takes its parameters from block runs at each corner: its trim search keeps t within 1.32 ns of 200 ns at every corner, and its SNDR for a 0.6 V sine is 77.2 to 78.7 dB against the 78 dB limit, short at typical and fast because of OTA1's noise. The controller passes its testbench around the model and its reset test, and routes through the kit's stock OpenROAD flow with no violation and positive slack. doc/datasheet.rst is the datasheet.
 
 ## Design
 
@@ -124,17 +124,25 @@ Every figure below names its run and says whether it comes from the schematic or
 | OTA2 common-mode phase margin | at least 45 deg | 79.4 | 88.2 | 69.2 | CI run, ota2_loop |
 | OTA1 loaded DC gain | | 78.7 dB | 79.1 dB | 75.6 dB | signoff sim, ota1_loop |
 | Start-up, supply ramp to both output common modes within 10 mV | at most 20 us | 6.45 us | 6.45 us | 5.45 us | CI run, startup, extracted DAC core |
-| Trim code found by the deck's own search | | 32 | 23 to 28 over 30 mismatch samples | 41 | reference, extracted DAC core: typical by signoff sim at commit 02807db, slow the CI run's 30 samples; fast by signoff sim at commit 7e2af73 (schematic, before the comparator's bias moved) |
-| t at that code, conversion mode | | 200.41 ns | 196.0 to 201.1 ns | 198.99 ns | as above |
-| Vref_eq at the searched code | | 1.1774 V | 1.1721 to 1.1953 V, mean 1.1853 V | 1.1574 V (64 units, schematic) | as above |
-| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | 0.0042 (3 sigma 1.27%) | | CI run, reference, extracted DAC core |
+| Trim code found by the deck's own search | | 32 | 23 to 28 over 30 mismatch samples | 41 | reference, extracted DAC core: typical by signoff sim at commit 02807db, slow the CI run's 30 samples (target 318 counts); fast by signoff sim at commit 7e2af73 (schematic, before the comparator's bias moved) |
+| t at that code, conversion mode | | 200.41 ns | 196.8 to 201.9 ns | 198.99 ns | as above |
+| Vref_eq at the searched code | | 1.1774 V | 1.1721 to 1.1951 V, mean 1.1852 V | 1.1574 V (64 units, schematic) | as above |
+| Vref_eq spread, sigma/mean of 30 mismatch samples | at most 0.005 (3 sigma 1.5%) | | 0.0042 (3 sigma 1.26%) | | CI run, reference, extracted DAC core |
 | Virtual-ground common mode's change between the measured cycles with the bit high | at most 1 mV | 0.20 mV | 0.01 to 0.24 mV | 0.02 mV | as for the trim code |
 | OTA1's lowest tail VDS over the measured cycles (design review FC3) | at least 0.1 V | 0.169 V | 0.186 to 0.192 V | 0.132 V | as above |
 | Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.2008 V | 1.0806 V (code 25, no mismatch) | 1.3214 V | as above; slow by signoff sim at commit 02807db |
-| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure: 85 C unsettled (24.2 mV), 17.1 ppm/C read anyway | no figure: 27 and 85 C unsettled (5.9 and 8.9 mV), 64.1 ppm/C read anyway | 58.4 ppm/C | CI run, drift, whole reference path, extracted DAC core |
-| Vref_eq drift, box method, drawn core and first integrator, t at 200 ns | at most 75 ppm/C | no figure: the common mode moves 22.7 mV over two cycles at 85 C (18.6 ppm/C read anyway) | 66.9 ppm/C | 46.6 ppm/C | extracted, `signoff run signoff/golref_dac_core.toml` at commit 02807db (doc/attempts/dac_core_layout.rst) |
+| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure: 85 C unsettled (24.2 mV), 17.1 ppm/C read anyway | no figure: 27 and 85 C unsettled (5.9 and 8.9 mV), 64.1 ppm/C read anyway | 59.5 ppm/C (codes 42 and 41) | CI run, drift, whole reference path, extracted DAC core |
+| Vref_eq drift, box method, drawn core and first integrator, t at 200 ns | at most 75 ppm/C | no figure: the common mode moves 22.7 mV over two cycles at 85 C (18.6 ppm/C read anyway) | 66.9 ppm/C | 46.6 ppm/C | CI run, signoff/golref_dac_core.toml, extracted (doc/attempts/dac_core_layout.rst) |
 | t at trim code 0 | at most 200 ns | 42.45 ns | 51.16 ns | 35.18 ns | trim bench's code-override step, hand runs at commit 216ec46 (doc/attempts/timing_blocks.rst) |
 | t at trim code 63 | at least 200 ns | 349.80 ns | 418.60 ns | 285.60 ns | as above |
+| t (width of phi_dc) at the code that the model's search keeps | within 5 ns of 200 ns | 200.49 ns at code 32 (0.49 ns) | 198.68 ns at code 25 (1.32 ns) | 200.77 ns at code 41 (0.77 ns) | CI run, trim_model: model search on the t table of golref_delay, golref_phases and golref_bias (schematic), width simulated at the kept code |
+| Model's t table at code 63 against the simulated t (bits added to code 0) | | -5.50 ns | -6.89 ns | -5.58 ns | as above |
+| SNDR, 0.6 V peak 500 Hz sine, 1024 successive conversions, noise estimated from `.noise` | at least 78 dB | 77.86 dB | 78.65 dB | 77.21 dB | CI run, sndr: model with parameters from the reference deck at code 32 (extracted DAC core) and the block runs (schematic), missed at typical and fast |
+| The same without noise (SQNR) | | 82.62 dB | 82.48 dB | 82.55 dB | as above |
+| Noise a cycle referred to the input: C_IN, reference charge, OTA1 | | 98.9, 234.1, 548.1 uV | 83.3, 196.2, 469.9 uV | 113.4, 276.5, 633.9 uV | as above, estimates from `.noise` (doc/attempts/sndr_noise.rst) |
+| Model's code against the transistors' for 0.6 V, same code loaded | within 0.1% of FS at typical | see below | | | hand runs |
+| Controller testbench around the model, reset test | no failure, no unknown output | 0, 0 | | | CI run, logic_bench and logic_reset (Icarus) |
+| Controller through the stock OpenROAD flow: routing violations, worst setup and hold slack at the kit's slow and fast corners with a 5% derate | none, both slacks at least 0 | 0 violations, 76.70 ns, 0.117 ns | | | CI run, logic_flow: 2774 cells on a 296.7 um square die, hold worst at fast (1.32 V, -40 C), setup worst at slow (1.08 V, 125 C) |
 | t at code 32 held, -40 to 85 C | within 2.5% | 2.30% | 2.35% | 2.07% | hand sweep deck of golref_delay, golref_phases and golref_bias, comparator on the bench bias (doc/attempts/timing_blocks.rst) |
 | t at code 32 held, 1.08 to 1.32 V | within 1% | 0.71% | 0.82% | 0.71% | as above |
 | Code for a 0.6 V differential input, one whole frame, calibrated code loaded | within 0.2% of FS of 2^14 (1 + 0.6 V / Vref_eq) at typical | 24775 against 24767.5, 0.046% of FS | | | `make convert` at commit 49fdfb6, reusing the frame generated at 13c8a23 (282 us in 10 324 CPU s) |
@@ -157,11 +165,16 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | Bench | In CI | CPU at slow | Run |
 |---|---|---|---|
 | ota1_loop, ota2_loop | yes | 2 to 3 s | signoff sim |
-| reference, one mismatch sample (code search and one measuring pass of 9.45 us), extracted DAC core | yes, 30 samples | 11.8 to 13.3 minutes (15.3 to 15.9 for the first five, which shared the machine with the drawn core's run and a frame) | CI run |
-| drift (code search at each end, three temperatures from each end), extracted DAC core | yes | 56.7 minutes (58.0 at fast, 57.5 at typical) | CI run |
-| startup (25 us of the whole converter), extracted DAC core | yes | 21.6 minutes (18.9 at fast, 19.9 at typical) | CI run |
-| golref_dac_core: DRC (one thread), LVS, extraction and the layout fault | yes | 34 s, 7 s, 6 s and 17 s of wall time | CI run |
-| golref_dac_core: drift (drawn core and first integrator, three temperatures) | yes | 8.9 minutes (9.1 at fast, 9.5 at typical) | CI run |
+| reference, one mismatch sample (code search and one measuring pass of 9.45 us), extracted DAC core | yes, 30 samples | 8.5 to 15.5 minutes, 323 CPU minutes in all | CI run |
+| drift (code search at each end, three temperatures from each end), extracted DAC core | yes | 47.3 minutes (47.4 at fast, 47.3 at typical) | CI run |
+| startup (25 us of the whole converter), extracted DAC core | yes | 17.5 minutes (15.6 at fast, 16.3 at typical) | CI run |
+| trim_model (delay generator sweep of 8 codes, model search, one cycle at the kept code) | yes | 7.1 minutes (7.9 at fast, 6.9 at typical) | CI run |
+| sndr (reference deck at code 32, block runs, two model runs of 1024 conversions) | yes | 6.7 minutes (6.2 at fast, 6.8 at typical) | CI run |
+| logic_bench, logic_reset (Icarus) | yes | about 1 s each | CI run |
+| logic_flow (stock OpenROAD flow on two threads, two OpenSTA runs) | yes | 828 CPU s in 490 s of wall time | CI run |
+| the three planted faults of signoff/golref.toml (ota1_loop, trim_model and logic_bench again) | yes | 684 s of wall time, most of it trim_model at three corners (316 to 365 s each) | CI run |
+| golref_dac_core: DRC (one thread), LVS, extraction and the layout fault | yes | 33 s, 7 s, 7 s and 16 s of wall time | CI run |
+| golref_dac_core: drift (drawn core and first integrator, three temperatures) | yes | 9.0 minutes (9.4 at fast, 9.3 at typical) | CI run |
 | make layout (drawing, Magic's extraction, dropping the dummies) | yes | 12 s | `make layout` in the CI run's clone |
 | reference deck with its search, extracted against schematic DAC core | no | 12.5 against 10.2 minutes (12.5 against 10.3 at typical) | signoff sim side by side, doc/attempts/dac_core_layout.rst |
 | 20 frame cycles (46 us), extracted against schematic DAC core | no | 2626 against 2180 CPU s (first cut of the array: 2275 against 2002) | golref.conversion --code 25 --cycles 20 side by side, as above |
@@ -172,12 +185,14 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | make calibration (34.5 us) | no | 1645 s at typical | hand run, commit 216ec46 |
 | make convergence (46 us at reltol 1e-4 and 1e-5) | no | 1770 s and 3433 s at typical | hand runs |
 
-One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 89 minutes of wall time and 614 minutes of CPU, and both configurations ended SIGNOFF OPEN (commit 2dda880). For its first eight minutes a 20-cycle frame run shared the machine. Both configurations run side by side. The drawn core's configuration took 10 minutes, most of it its three drift runs. The 30 reference samples took 392 CPU minutes, the three whole-path drift runs 172, and start-up 60. Against the CI run of commit c3cd652 (schematic DAC core, 59 minutes) each of these is about 1.5 times slower. Side by side on one machine a reference sample on the extracted core took 1.22 times as long as on the schematic, and the rest of the rise was not traced. CI is now 11 minutes inside its 100-minute limit.
+One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 91 minutes of wall time and 586 minutes of CPU, exited 0, and both configurations ended SIGNOFF OPEN (commit 13d9d66). A `make convert` frame on one core was stopped for the first 72 minutes and shared the machine for the last 19. Both configurations run side by side. The 30 reference samples took 323 CPU minutes, the three whole-path drift runs 142 and start-up 49. The model and logic benches and their faults took 73 CPU minutes: trim_model 22, sndr 20, the flow 14 and the trim_model fault 17. CI is 9 minutes inside its 100-minute limit.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its plots (`make plots`).
+- doc/model.rst: the real-number model and its benches.
 - doc/design_review.rst: the design review table.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/conversion.rst: the conversion bench and its related runs.
-- doc/attempts/: recorded sweeps and attempts (the DAC core layout and its extracted drift, the DAC core revision, the rebuilt timing blocks, the CPU time of a frame and of the first cut, the conversion search, the C_REF1 sweep, the 64-code sweep of t, the crossed corners).
+- doc/attempts/: recorded sweeps and attempts (the DAC core layout and its extracted drift, the DAC core revision, the rebuilt timing blocks, the CPU time of a frame and of the first cut, the conversion search, the C_REF1 sweep, the 64-code sweep of t, the crossed corners, the SNDR and OTA1's noise).
 - tests/cases/crossed_corners.toml: the crossed corners, which `make crossed BENCH=NAME` and `make crossed-oscillator` run by hand.
