@@ -71,8 +71,8 @@ After rst_n rises, the controller runs the delay generator as an oscillator whos
 one one-shot, and counts both edges of its output over 64 clk cycles for each step. Six
 successive-approximation steps and a seventh window that keeps the nearer of codes k and k + 1
 set the 6-bit trim code. A count of 318 in a window keeps a bit. This is a half period of
-201.26 ns, because the half period runs 0.6 to 2.5 ns longer than the phi_dc pulse that sets t,
-so t lands near 200 ns. A count outside the plausible range (t from 25 to 500 ns), or a final
+201.26 ns, because the half period runs about 0.7 to 1.2 ns longer than the phi_dc pulse that
+sets t where t is near 200 ns, so t lands near 200 ns. A count outside the plausible range (t from 25 to 500 ns), or a final
 code that does not bracket the target, raises cal_error. The controller retries once and then
 holds with the oscillator off. The first frame starts 518 us after rst_n rises.
 

@@ -69,9 +69,10 @@ because the comparator that ends a one-shot is faster on a steep ramp, and the s
 code 63 by a few ns (``superposition_t_error_ns``). The width of phi_dc at the code that the
 model's search keeps is therefore simulated again in its own conversion-mode cycle.
 
-The controller counts half periods, not t. The half period runs 0.6 to 2.5 ns longer than t, the
-longer the faster the ramp, so the target count is 318 in a 64-cycle window, a half period of
-201.26 ns, which puts t near 200 ns at the codes that the search keeps.
+The controller counts half periods, not t. The half period runs 0.4 to 3.2 ns longer than t over
+the codes and corners, the longer the faster the ramp, and about 0.7 to 1.2 ns longer where t is
+near 200 ns. The target count is therefore 318 in a 64-cycle window, a half period of 201.26 ns,
+which puts t near 200 ns at the codes that the search keeps.
 
 Benches
 -------

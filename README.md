@@ -38,7 +38,7 @@ Each block is one SPICE subcircuit in spice/, with the reasons for its sizes bes
 | Bias, common mode | golref_bias.spice, golref_vcm.spice | 1 uA mirrors; rppd divider at avdd/2 |
 | Controller | rtl/golref_ctrl.sv | successive-approximation search of t with a seventh window, range and bracket checks, frame sequencer, trim override |
 
-The controller counts both edges of tick, which toggles at the end of every one-shot in oscillator mode, over 64 clk cycles. A count at or above 318 keeps a bit, and a seventh window keeps the nearer of codes k and k+1. The target of 318 counts is a half period of 201.26 ns, because the half period runs 0.6 to 2.5 ns longer than the phi_dc pulse that sets t (0.86 ns at typical and code 32), so t lands near 200 ns. Because the oscillator runs freely against the window, a count may read one high or one low, so the final bracket check accepts a code within one count of the target. The counters run on tick's own edges, the window gate reaches them through two flops on each edge, and the count is read three clk cycles after the window closes. Each window step takes 73 clk cycles, so the search ends and the first frame starts 518 us after reset. A failed search is retried once; cal_error stays high after a second failure and is cleared by a successful retry.
+The controller counts both edges of tick, which toggles at the end of every one-shot in oscillator mode, over 64 clk cycles. A count at or above 318 keeps a bit, and a seventh window keeps the nearer of codes k and k+1. The target of 318 counts is a half period of 201.26 ns, because the half period runs longer than the phi_dc pulse that sets t, by 0.4 to 3.2 ns over the codes and corners and by about 0.7 to 1.2 ns where t is near 200 ns (0.86 ns at typical and code 32), so t lands near 200 ns. Because the oscillator runs freely against the window, a count may read one high or one low, so the final bracket check accepts a code within one count of the target. The counters run on tick's own edges, the window gate reaches them through two flops on each edge, and the count is read three clk cycles after the window closes. Each window step takes 73 clk cycles, so the search ends and the first frame starts 518 us after reset. A failed search is retried once; cal_error stays high after a second failure and is cleared by a successful retry.
 
 ## Ports
 
