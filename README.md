@@ -103,7 +103,7 @@ Four planted faults come with the parts they test, each a patch in tests/faults/
 
 ## Set-up and tests
 
-The project needs the `signoff` command of this machine (the project's sign-off), ngspice 45 with its XSPICE code models, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT. The first command below installs the apt and Python packages that the project uses into build/venv, runs the unit tests, draws and extracts the DAC core, and then runs `signoff run` on signoff/golref_dac_core.toml and signoff/golref.toml side by side. The second runs one conversion at typical: the controller's code search against oscillator transients, the reference deck at the found code and one whole frame, then prints the code, error_pct_fs and power_uw with the CPU time of each step.
+The project needs the `signoff` command of this machine (the project's sign-off), ngspice 45 with its XSPICE code models, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. The first command below installs the apt and Python packages that the project uses into build/venv, runs the unit tests, draws and extracts the DAC core, and then runs `signoff run` on signoff/golref_dac_core.toml and signoff/golref.toml side by side. The second runs one conversion at typical: the controller's code search against oscillator transients, the reference deck at the found code and one whole frame, then prints the code, error_pct_fs and power_uw with the CPU time of each step.
 
     bash .ci/run
     make convert
