@@ -60,8 +60,9 @@ where its capacitor is sampled.
 Delay generator
 ---------------
 
-In oscillator mode tick toggles every half period of the code in use. The model holds the half
-period of all 64 codes, and the width of phi_dc (t) beside it. Both tables come from one
+In oscillator mode tick toggles every half period of the code in use. The model's delay generator
+holds the half period of all 64 codes, and the trim_model bench keeps the width of phi_dc (t) of
+every code beside it. Both tables come from one
 transistor run of golref_delay, golref_phases and golref_bias (golref/trim.py's sweep) at code 0,
 at each code of one bit and at code 63. Each bit switches its own rppd segment, so every other
 code's value is code 0's plus the step of each bit that it sets. The bits do not add exactly,
