@@ -73,7 +73,38 @@ density but no code. ``--code K`` skips the search and loads code K.
 Conversion at typical
 ---------------------
 
-One whole ``make convert`` was run at typical (schematic, hand run). The search kept code 32
+The current blocks were converted by one whole ``make convert`` at typical (schematic, hand run).
+The frame ran at project commit 7e6844d: the search kept code 32 after six oscillator transients
+(266 CPU s), and the frame ran 282 us in 9395 CPU s (33.3 s a simulated us). The command was run
+again at commit 1b4060d, whose circuit files are the same, so that it prints the model's code: its
+search (against the controller's target of 318 counts) kept code 32 again, it reused the
+unchanged frame, read Vref_eq at code 32 from the reference deck, made the block runs and
+converted on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 24729
+   * - expected_code
+     - 24731.5 (Vref_eq 1.17764 V)
+   * - error_pct_fs
+     - 0.0155 (limit 0.2 at typical)
+   * - model_code
+     - 24732
+   * - model_delta_pct_fs
+     - 0.0183 (limit 0.1 at typical)
+   * - power_uw
+     - 108.35
+   * - quiet_dvdd_ua
+     - 0.0054
+   * - frame_drop_mv
+     - 0.134
+
+An earlier ``make convert`` at typical, before the DAC core was drawn (schematic, hand run), kept
+code 32
 after six oscillator transients (t(32) 200.38 ns, 327 CPU s). The frame, generated at project
 commit 13c8a23, ran 282 us in 10 324 CPU s (36.6 s a simulated us). The reference deck of that
 first run failed on the tail measure described in doc/failures.rst, so the command was run again

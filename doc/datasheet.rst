@@ -114,23 +114,23 @@ circuit is an estimate from ``.noise``, because ngspice has no periodic noise an
      - Run and view
    * - Code error for 0.6 V, calibrated code loaded
      - 0.2% of FS at typical, 0.5% at every corner
-     - 0.046%
+     - 0.0155%
      - 0.492% (-40 C)
      - 0.012% (-40 C)
-     - hand runs of ``make convert`` (doc/conversion.rst), schematic, before the DAC core was drawn;
-       not in CI
+     - hand runs of ``make convert`` (doc/conversion.rst), schematic: typical on the current
+       blocks, slow and fast before the DAC core was drawn; not in CI
    * - Supply power during conversions
      - 150 uW at typical
-     - 110.6 uW
+     - 108.35 uW
      -
      -
      - the same hand run at typical, schematic
    * - Model's code against the transistors' for 0.6 V
      - 0.1% of FS at typical
-     - see the README
+     - 0.0183% (24732 against 24729)
      -
      -
-     - hand runs, schematic and model
+     - the same hand run, model against schematic
    * - Vref_eq at the searched code
      -
      - 1.1774 V

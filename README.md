@@ -2,7 +2,7 @@
 
 golref is a self-calibrating incremental delta-sigma monitor ADC for IHP SG13G2. It converts one differential monitor voltage into a 15-bit code against an equivalent reference near 1.18 V, and it needs no reference buffer and no decoupling capacitor. The bandgap is built into the first integrator. Capacitors precharged to avdd discharge for a fixed time t through diode-connected npn13G2 devices, and their PTAT and CTAT charges are dumped straight into the integrator's virtual ground. A controller calibrates t to 200 ns at start-up with an RC delay generator.
 
-Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24775 for 0.6 V, 0.046% of FS from the code that the reference deck predicts, at 110.6 uW. At the corners' temperature ends five of six points convert within 0.5% of FS, and at slow and 85 C the reference deck has no settled figure to compare with, because OTA1 runs out of tail headroom there. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run. The DAC core is drawn by one klayout.db script, passes the kit's DRC and LVS, and every sign-off bench simulates its extracted netlist. A real-number SystemVerilog model takes its parameters from block runs at each corner: its trim search keeps t within 1.32 ns of 200 ns at every corner, and its SNDR for a 0.6 V sine is 77.2 to 78.7 dB against the 78 dB limit, short at typical and fast because of OTA1's noise. The controller passes its testbench around the model and its reset test, and routes through the kit's stock OpenROAD flow with no violation and positive slack. doc/datasheet.rst is the datasheet.
+Every block is on transistors and the whole converter converts on the schematic: one whole frame at typical gives code 24729 for 0.6 V, 0.0155% of FS from the code that the reference deck predicts, at 108.4 uW, and the real-number model converts the same input to 24732. At the corners' temperature ends five of six points convert within 0.5% of FS, and at slow and 85 C the reference deck has no settled figure to compare with, because OTA1 runs out of tail headroom there. A frame costs about 3 CPU hours, so the conversion rows are measured by `make convert` outside CI and stay on the pending list. The results table and signoff/pending say exactly what has run. The DAC core is drawn by one klayout.db script, passes the kit's DRC and LVS, and every sign-off bench simulates its extracted netlist. A real-number SystemVerilog model takes its parameters from block runs at each corner: its trim search keeps t within 1.32 ns of 200 ns at every corner, and its SNDR for a 0.6 V sine is 77.2 to 78.7 dB against the 78 dB limit, short at typical and fast because of OTA1's noise. The controller passes its testbench around the model and its reset test, and routes through the kit's stock OpenROAD flow with no violation and positive slack. doc/datasheet.rst is the datasheet.
 
 ## Design
 
@@ -140,13 +140,13 @@ Every figure below names its run and says whether it comes from the schematic or
 | SNDR, 0.6 V peak 500 Hz sine, 1024 successive conversions, noise estimated from `.noise` | at least 78 dB | 77.86 dB | 78.65 dB | 77.21 dB | CI run, sndr: model with parameters from the reference deck at code 32 (extracted DAC core) and the block runs (schematic), missed at typical and fast |
 | The same without noise (SQNR) | | 82.62 dB | 82.48 dB | 82.55 dB | as above |
 | Noise a cycle referred to the input: C_IN, reference charge, OTA1 | | 98.9, 234.1, 548.1 uV | 83.3, 196.2, 469.9 uV | 113.4, 276.5, 633.9 uV | as above, estimates from `.noise` (doc/attempts/sndr_noise.rst) |
-| Model's code against the transistors' for 0.6 V, same code loaded | within 0.1% of FS at typical | see below | | | hand runs |
+| Model's code against the transistors' for 0.6 V, same code loaded | within 0.1% of FS at typical | 24732 against 24729, 0.0183% of FS | | | `make convert` at commit 1b4060d, reusing the frame made at 7e6844d (same circuit files); model with this run's reference deck and block runs |
 | Controller testbench around the model, reset test | no failure, no unknown output | 0, 0 | | | CI run, logic_bench and logic_reset (Icarus) |
 | Controller through the stock OpenROAD flow: routing violations, worst setup and hold slack at the kit's slow and fast corners with a 5% derate | none, both slacks at least 0 | 0 violations, 76.70 ns, 0.117 ns | | | CI run, logic_flow: 2774 cells on a 296.7 um square die, hold worst at fast (1.32 V, -40 C), setup worst at slow (1.08 V, 125 C) |
 | t at code 32 held, -40 to 85 C | within 2.5% | 2.30% | 2.35% | 2.07% | hand sweep deck of golref_delay, golref_phases and golref_bias, comparator on the bench bias (doc/attempts/timing_blocks.rst) |
 | t at code 32 held, 1.08 to 1.32 V | within 1% | 0.71% | 0.82% | 0.71% | as above |
-| Code for a 0.6 V differential input, one whole frame, calibrated code loaded | within 0.2% of FS of 2^14 (1 + 0.6 V / Vref_eq) at typical | 24775 against 24767.5, 0.046% of FS | | | `make convert` at commit 49fdfb6, reusing the frame generated at 13c8a23 (282 us in 10 324 CPU s) |
-| Supply power, avdd and dvdd, over the 256 conversion cycles | at most 150 uW at typical | 110.64 uW | | | as above |
+| Code for a 0.6 V differential input, one whole frame, calibrated code loaded | within 0.2% of FS of 2^14 (1 + 0.6 V / Vref_eq) at typical | 24729 against 24731.5, 0.0155% of FS | | | `make convert`, frame at commit 7e6844d (282 us in 9395 CPU s), schematic; the command run again at 1b4060d reusing it |
+| Supply power, avdd and dvdd, over the 256 conversion cycles | at most 150 uW at typical | 108.35 uW | | | as above |
 | Code error at -40 C, one whole frame, each point's own code | within 0.5% of FS | 0.159% (24802 against 24775.9) | 0.492% (24791 against 24710.4) | 0.012% (24839 against 24837.1) | hand runs of golref.conversion at commit 3ff10f9 (doc/conversion.rst) |
 | Code error at 85 C, as above | within 0.5% of FS | 0.001% (24784 against 24784.2) | no figure: the reference deck's common mode never settles (24662 converted) | 0.003% (24878 against 24877.5) | as above |
 | Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs (doc/attempts/frame_cpu.rst); typical again with the 5 ns step limit (deck of commit 216ec46 with the limit added by hand), 0.750 and 110.6 uW again |
@@ -156,7 +156,7 @@ Every figure below names its run and says whether it comes from the schematic or
 | Mean avdd current, oscillator mode against conversion | no more than conversion plus the delay generator | 89.8 uA against 88.3 uA | | | `make calibration`, commit 5cf44c3 (doc/attempts/calibration_then_frame.rst) |
 | Common mode's change in each of the first conversion cycles after calibration | at most 1 mV | 1.96 mV in the first, then below 0.71 mV | | | as above, missed |
 
-The conversion at typical and its power come from one whole `make convert` outside CI, and the conversions at the corners' temperature ends from the same command run by hand at each point. trim_search has no whole co-simulated search yet. signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 327 CPU s (commit 13c8a23), and the reference deck found the same code by its own search. At that code the reference deck run by hand reads 1.17259 V in 233 CPU s.
+The conversion at typical and its power come from one whole `make convert` outside CI, and the conversions at the corners' temperature ends from the same command run by hand at each point. trim_search has no whole co-simulated search yet. signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 245 CPU s (commit 1b4060d, target 318 counts), and the reference deck found the same code by its own search. At that code the reference deck reads 1.17764 V. The frame itself was not run again at the final commit, because its circuit files are those of 7e6844d.
 
 ## CPU time
 
