@@ -401,8 +401,8 @@ Count target
 ------------
 
 A stall into the retry's first window
-  With the target at 318 counts, an oscillator stalled for 100 us after reset also covers the
-  first 14 us of the retry's first window. That window's short count drops bit 5, the search ends
+  With the target at 318 counts, an oscillator stalled for 100 us after reset also reaches into
+  the retry's first window. That window's short count drops bit 5, the search ends
   at codes 31 and 32, both above the target, and the bracket check raises cal_error a second
   time, so the controller holds. This is the designed response to a window that the oscillator
   did not fill. The unit test now stalls for 80 us, through the first window only, for the retry

@@ -156,7 +156,7 @@ Every figure below names its run and says whether it comes from the schematic or
 | Mean avdd current, oscillator mode against conversion | no more than conversion plus the delay generator | 89.8 uA against 88.3 uA | | | `make calibration`, commit 5cf44c3 (doc/attempts/calibration_then_frame.rst) |
 | Common mode's change in each of the first conversion cycles after calibration | at most 1 mV | 1.96 mV in the first, then below 0.71 mV | | | as above, missed |
 
-The conversion at typical and its power come from one whole `make convert` outside CI, and the conversions at the corners' temperature ends from the same command run by hand at each point. trim_search has no whole co-simulated search yet. signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 245 CPU s (commit 1b4060d, target 318 counts), and the reference deck found the same code by its own search. At that code the reference deck reads 1.17764 V. The frame itself was not run again at the final commit, because its circuit files are those of 7e6844d.
+The conversion at typical and its power come from one whole `make convert` outside CI, and the conversions at the corners' temperature ends from the same command run by hand at each point. trim_search has no whole co-simulated search yet. signoff/pending gives each reason. The code search of `make convert` kept code 32 at typical after six oscillator transients in 315 CPU s (commit 1b4060d, target 318 counts), and the reference deck found the same code by its own search. At that code the reference deck reads 1.17764 V. The frame itself was not run again at the final commit, because its circuit files are those of 7e6844d.
 
 ## CPU time
 
