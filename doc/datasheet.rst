@@ -30,10 +30,12 @@ Ports
      - Description
    * - avdd, dvdd, vss
      - supply
-     - analog and logic supplies, 1.08 to 1.32 V, with a common ground
+     - analog and logic supplies, 1.08 to 1.32 V, with a common ground; dvdd must equal avdd,
+       because the phase generator on dvdd switches PMOS devices whose sources are on avdd
    * - vinp, vinn
      - input
-     - differential input, common mode avdd/2 within 0.1 V
+     - differential input, common mode avdd/2 within 0.1 V; drive each input through at most
+       1 kohm, as every figure is measured (C_IN is sampled with no buffer)
    * - ibias
      - input
      - 1 uA into a diode-connected NMOS
@@ -119,12 +121,18 @@ circuit is an estimate from ``.noise``, because ngspice has no periodic noise an
      - 0.012% (-40 C)
      - hand runs of ``make convert`` (doc/conversion.rst), schematic: typical on the current
        blocks, slow and fast before the DAC core was drawn; not in CI
+   * - Offset, untrimmed
+     - reported untrimmed
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - no run yet: no conversion at 0 V has run
    * - Supply power during conversions
      - 150 uW at typical
      - 108.35 uW
      -
      -
-     - the same hand run at typical, schematic
+     - the hand run of ``make convert`` at typical, schematic
    * - Model's code against the transistors' for 0.6 V
      - 0.1% of FS at typical
      - 0.0183% (24732 against 24729)
@@ -139,14 +147,14 @@ circuit is an estimate from ``.noise``, because ngspice has no periodic noise an
      - reference and drift decks, extracted DAC core, CI run
    * - Vref_eq drift, box method, code calibrated at one end and held
      - 75 ppm/C
-     - 17.1 ppm/C, common mode unsettled at 85 C
-     - 64.1 ppm/C, common mode unsettled at 27 and 85 C
+     - no settled figure: common mode unsettled at 85 C
+     - fails: no settled figure, common mode unsettled at 27 and 85 C (OTA1's tail headroom)
      - 59.5 ppm/C
      - drift deck, whole reference path, extracted DAC core, CI run
    * - Vref_eq drift of the drawn core with the first integrator, t at 200 ns
      - 75 ppm/C
-     - 18.6 ppm/C, common mode unsettled at 85 C
-     - 66.9 ppm/C
+     - no settled figure: common mode unsettled at 85 C
+     - 66.9 ppm/C with t held at 200 ns; not met, as the whole path fails
      - 46.6 ppm/C
      - drawn-core configuration, extracted DAC core, CI run
    * - Vref_eq spread, sigma/mean, 30 mismatch samples
@@ -212,9 +220,11 @@ circuit is an estimate from ``.noise``, because ngspice has no periodic noise an
 
 The SNDR row is not met at typical and fast. OTA1's noise dominates (548 uV a cycle referred to
 the input at typical, against 234 uV from the reference charges and 99 uV from C_IN), and
-doc/attempts/sndr_noise.rst records three attempts on OTA1. The drift rows have no settled
-figure at typical and slow, because OTA1 runs out of tail headroom as the virtual-ground common
-mode rises with temperature. signoff/pending lists every row not yet met, with its reason.
+doc/attempts/sndr_noise.rst records three attempts on OTA1. The drift row fails at slow and has
+no settled figure at typical, because OTA1 runs out of tail headroom as the virtual-ground common
+mode rises with temperature (design review FC3). The drawn core's 66.9 ppm/C at slow holds t at
+200 ns with the bench's own phases, so it does not meet the row there. The untrimmed offset is
+not yet measured. signoff/pending lists every row not yet met, with its reason.
 
 Plots
 -----
@@ -225,7 +235,8 @@ the layout by ``make layout-picture``.
 .. image:: golref_vref_temperature.png
 
 Vref_eq against temperature at the three process corners, with the code calibrated at -40 C and
-held (whole reference path, extracted DAC core, drift bench).
+held (whole reference path, extracted DAC core, drift bench). The common mode had not settled at
+85 C at typical, nor at 27 and 85 C at slow, so those points are not settled figures.
 
 .. image:: golref_t_code.png
 

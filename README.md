@@ -44,8 +44,8 @@ The controller counts both edges of tick, which toggles at the end of every one-
 
 | Port | Direction | Description |
 |---|---|---|
-| avdd, dvdd, vss | supply | 1.08 to 1.32 V, analog and logic supplies with a common ground |
-| vinp, vinn | input | differential input, common mode avdd/2 plus or minus 0.1 V |
+| avdd, dvdd, vss | supply | 1.08 to 1.32 V, analog and logic supplies with a common ground; dvdd must equal avdd, because the phase generator on dvdd switches PMOS devices whose sources are on avdd |
+| vinp, vinn | input | differential input, common mode avdd/2 plus or minus 0.1 V; drive each input through at most 1 kohm, as every figure is measured (C_IN is sampled with no buffer) |
 | ibias | input | 1 uA into a diode-connected NMOS |
 | clk | input | 1 MHz reference clock |
 | rst_n | input | asynchronous reset, low active; its release is synchronised to clk |
@@ -131,8 +131,8 @@ Every figure below names its run and says whether it comes from the schematic or
 | Virtual-ground common mode's change between the measured cycles with the bit high | at most 1 mV | 0.20 mV | 0.01 to 0.24 mV | 0.02 mV | as for the trim code |
 | OTA1's lowest tail VDS over the measured cycles (design review FC3) | at least 0.1 V | 0.169 V | 0.186 to 0.192 V | 0.132 V | as above |
 | Lowest left plate at the end of precharge (DR1) | within 10 mV of avdd | 1.2008 V | 1.0806 V (code 25, no mismatch) | 1.3214 V | as above; slow by signoff sim at commit 02807db |
-| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no figure: 85 C unsettled (24.2 mV), 17.1 ppm/C read anyway | no figure: 27 and 85 C unsettled (5.9 and 8.9 mV), 64.1 ppm/C read anyway | 59.5 ppm/C (codes 42 and 41) | CI run, drift, whole reference path, extracted DAC core |
-| Vref_eq drift, box method, drawn core and first integrator, t at 200 ns | at most 75 ppm/C | no figure: the common mode moves 22.7 mV over two cycles at 85 C (18.6 ppm/C read anyway) | 66.9 ppm/C | 46.6 ppm/C | CI run, signoff/golref_dac_core.toml, extracted (doc/attempts/dac_core_layout.rst) |
+| Vref_eq drift, box method, code calibrated at one end and held, worse end | at most 75 ppm/C | no settled figure: the common mode moves 24.2 mV over a measured cycle at 85 C | fails: no settled figure, the common mode moves 5.9 and 8.9 mV over a measured cycle at 27 and 85 C, because OTA1's tail runs out of headroom as the virtual-ground common mode rises hot (design review FC3) | 59.5 ppm/C (codes 42 and 41) | CI run, drift, whole reference path, extracted DAC core |
+| Vref_eq drift, box method, drawn core and first integrator, t at 200 ns | at most 75 ppm/C | no figure: the common mode moves 22.7 mV over two cycles at 85 C | 66.9 ppm/C with t held at 200 ns; the row is not met at slow, where the whole reference path fails | 46.6 ppm/C | CI run, signoff/golref_dac_core.toml, extracted (doc/attempts/dac_core_layout.rst) |
 | t at trim code 0 | at most 200 ns | 42.45 ns | 51.16 ns | 35.18 ns | trim bench's code-override step, hand runs at commit 216ec46 (doc/attempts/timing_blocks.rst) |
 | t at trim code 63 | at least 200 ns | 349.80 ns | 418.60 ns | 285.60 ns | as above |
 | t (width of phi_dc) at the code that the model's search keeps | within 5 ns of 200 ns | 200.49 ns at code 32 (0.49 ns) | 198.68 ns at code 25 (1.32 ns) | 200.77 ns at code 41 (0.77 ns) | CI run, trim_model: model search on the t table of golref_delay, golref_phases and golref_bias (schematic), width simulated at the kept code |
@@ -149,6 +149,7 @@ Every figure below names its run and says whether it comes from the schematic or
 | Supply power, avdd and dvdd, over the 256 conversion cycles | at most 150 uW at typical | 108.35 uW | | | as above |
 | Code error at -40 C, one whole frame, each point's own code | within 0.5% of FS | 0.159% (24802 against 24775.9) | 0.492% (24791 against 24710.4) | 0.012% (24839 against 24837.1) | hand runs of golref.conversion at commit 3ff10f9 (doc/conversion.rst) |
 | Code error at 85 C, as above | within 0.5% of FS | 0.001% (24784 against 24784.2) | no figure: the reference deck's common mode never settles (24662 converted) | 0.003% (24878 against 24877.5) | as above |
+| Offset, untrimmed | reported untrimmed | not yet measured | not yet measured | not yet measured | no run yet: no conversion at 0 V has run |
 | Ones density, first 20 frame cycles, 0.6 V input | 0.755 expected | 0.750 (code 32) | 0.750 (code 25) | | hand frame runs (doc/attempts/frame_cpu.rst); typical again with the 5 ns step limit (deck of commit 216ec46 with the limit added by hand), 0.750 and 110.6 uW again |
 | Supply power, avdd and dvdd, first 20 frame cycles | at most 150 uW at typical | 110.6 uW | 85.4 uW | | as above |
 | Quiet dvdd current and frame drop, first 20 frame cycles | at most 1 uA and 10 mV | 0.006 uA, 0.04 mV | 0.000 uA, 0.02 mV | | as above |
