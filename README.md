@@ -186,7 +186,7 @@ CPU time of one run at the slow corner on one core, unless the run says otherwis
 | make calibration (34.5 us) | no | 1645 s at typical | hand run, commit 216ec46 |
 | make convergence (46 us at reltol 1e-4 and 1e-5) | no | 1770 s and 3433 s at typical | hand runs |
 
-One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 91 minutes of wall time and 586 minutes of CPU, exited 0, and both configurations ended SIGNOFF OPEN (commit 13d9d66). A `make convert` frame on one core was stopped for the first 72 minutes and shared the machine for the last 19. Both configurations run side by side. The 30 reference samples took 323 CPU minutes, the three whole-path drift runs 142 and start-up 49. The model and logic benches and their faults took 73 CPU minutes: trim_model 22, sndr 20, the flow 14 and the trim_model fault 17. CI is 9 minutes inside its 100-minute limit.
+One whole `bash .ci/run` in a fresh clone with an empty HOME, on 8 cores, took 91 minutes of wall time and 586 minutes of CPU, exited 0, and both configurations ended SIGNOFF OPEN (commit 13d9d66). A `make convert` frame on one core was stopped for the first 72 minutes and shared the machine for the last 19. Both configurations run side by side. The 30 reference samples took 323 CPU minutes, the three whole-path drift runs 142 and start-up 49. The model and logic benches and their faults took 73 CPU minutes: trim_model 22, sndr 20, the flow 14 and the trim_model fault 17. CI is 9 minutes inside its 100-minute limit. The same configurations at commit 749ae32, which changed only documents, ran again in a fresh clone on an otherwise idle machine in 85 minutes of wall time and 527 minutes of CPU, exited 0, and ended SIGNOFF OPEN with the same 12 of 21 rows passed and all four faults caught.
 
 ## Documents
 
